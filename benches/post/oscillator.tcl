@@ -1,0 +1,55 @@
+# Settled figures and start-up time of one oscillator record
+lappend auto_path [file join [file dirname [file normalize [info script]]] .. .. scripts]
+package require wave
+
+proc settled_figures {path start} {
+    set data [wave::read_table $path]
+    set times [wave::column $data time]
+    set vo1 [wave::column $data v(vo1)]
+    set vo2 [wave::column $data v(vo2)]
+
+    # level: mean of Vo2 over the window
+    lassign [wave::window $times $vo2 $start [lindex $times end]] window_times window_values
+    set level [expr {[tcl::mathop::+ {*}$window_values] / [llength $window_values]}]
+
+    lassign [wave::frequency $times $vo2 $level $start] frequency first cycles
+    set h1 [wave::fourier $times $vo1 $frequency $first $cycles]
+    set h2 [wave::fourier $times $vo2 $frequency $first $cycles]
+    dict set result f_mhz [expr {$frequency / 1e6}]
+    dict set result vo1_mv [expr {1e3 * [wave::amplitude $h1]}]
+    dict set result vo2_mv [expr {1e3 * [wave::amplitude $h2]}]
+    dict set result amplitude_mv [wave::least [list [dict get $result vo1_mv] [dict get $result vo2_mv]]]
+    dict set result phase_error_deg [wave::phase_error_deg $h1 $h2]
+    dict set result thd_vo1_pct [wave::thd $h1]
+    dict set result thd_vo2_pct [wave::thd $h2]
+    dict set result amplitude_ratio [expr {[wave::amplitude $h1] / [wave::amplitude $h2]}]
+    dict set result level $level
+    dict set result data $data
+    return $result
+}
+
+# Time from the EN edge after which every cycle of both outputs stays above 90%
+# of its settled amplitude
+proc startup_us {result enable} {
+    set data [dict get $result data]
+    set times [wave::column $data time]
+    set level [dict get $result level]
+    set last $enable
+    foreach name {v(vo1) v(vo2)} settled {vo1_mv vo2_mv} {
+        set floor [expr {0.9e-3 * [dict get $result $settled]}]
+        set values [wave::column $data $name]
+        set crossings [wave::rising $times $values $level]
+        set previous {}
+        foreach crossing $crossings {
+            if {$previous ne {} && $crossing > $enable} {
+                lassign [wave::window $times $values $previous $crossing] cycle_times cycle_values
+                set swing [expr {([tcl::mathfunc::max {*}$cycle_values] - [tcl::mathfunc::min {*}$cycle_values]) / 2.0}]
+                if {$swing < $floor} {
+                    set last [expr {max($last, $crossing)}]
+                }
+            }
+            set previous $crossing
+        }
+    }
+    return [expr {($last - $enable) * 1e6}]
+}

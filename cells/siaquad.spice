@@ -1,0 +1,67 @@
+* Siaquad top level: loop passives, vref, blocks
+* Decks include this file, cells/dac.spice and the divider netlist built by make.
+
+.subckt siaquad VDD VSS IREF EN TM D0 D1 D2 D3 D4 D5 VO1 VO2 FOUT
+
+* net names: x (integrator node), VO1 (z1), ap (all-pass output), VO2
+
+* switched rails for the resistive dividers
+xrail_p vdde ENB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrail_n vsse EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* R = 37.2k || 18.6k = 12.4 kohm, loop DC level at VDD/3
+* 325 ohm/sq body plus one 160 ohm head at w = 2 um
+xrtop vdde x VSS sky130_fd_pr__res_high_po w=2 l=228.2
+xrbot x vsse VSS sky130_fd_pr__res_high_po w=2 l=113.7
+
+* C1 and C2, 6.4 pF each, top plate on the signal
+* k = omega R C2 = 1 at 2.00 MHz, and gm1 = omega C1 = 80 uS at the trimmed code
+xc1 VO1 VSS sky130_fd_pr__cap_mim_m3_1 w=56.6 l=56.6
+xc2 x VSS sky130_fd_pr__cap_mim_m3_1 w=56.6 l=56.6
+
+* EN low holds the loop at VSS, so the EN edge starts the oscillator
+xclamp_x x ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclamp_z VO1 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* vref = VDD/3 and the amplitude reference vrefa about 45 mV above it
+xrref1 vdde vrefa VSS sky130_fd_pr__res_high_po w=1 l=354.5
+xrref2 vrefa vref VSS sky130_fd_pr__res_high_po w=1 l=12.6
+xrref3 vref vsse VSS sky130_fd_pr__res_high_po w=1 l=183.4
+xcref vref VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcrefa vrefa VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
+* DC level for the amplitude detector's coupling network, also VDD/3
+xrdc1 vdde vdc VSS sky130_fd_pr__res_high_po w=1 l=737.5
+xrdc2 vdc vsse VSS sky130_fd_pr__res_high_po w=1 l=368.3
+xcdc vdc VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* VDDDA1: all-pass filter, ap = 2 z1 - x
+xap VDD VSS x VO1 VO1 x VO1 ap ap ib1 idda1 EN vddda
+* VDDDA2: lossy integrator, VO2 = x - z1 + vref
+xli VDD VSS x ap x VO1 vref VO2 VO2 ib2 idda2 EN vddda
+
+* ap load: DDA1 alone is faster than its fold and mirror poles, so 0.2 pF
+* on ap brings its phase margin over 60 degrees
+xcap ap VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* trim DAC: I_B1 to VDDDA1, 0.5 I_B1 to VDDDA2
+xdac VDD VSS idac D0 D1 D2 D3 D4 D5 ib1 ib2 EN dac
+
+* bias and amplitude loop on x; IAGC adds to VDDDA2's tail
+xbias VDD VSS IREF EN ENB x vdc vrefa idac idda1 idda2 ib2 icmp bias
+
+* test mode
+xcmp VDD VSS VO1 vref cmpout TM icmp comparator
+xdiv VDD VSS cmpout TM FOUT fout_divider
+
+* estimated wire loads
+cw_x x VSS 60f
+cw_z VO1 VSS 60f
+cw_ap ap VSS 20f
+cw_vo2 VO2 VSS 30f
+cw_vref vref VSS 40f
+cw_ib1 ib1 VSS 20f
+cw_ib2 ib2 VSS 20f
+cw_cmp cmpout VSS 10f
+
+.ends siaquad

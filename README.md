@@ -1,0 +1,107 @@
+# Siaquad
+
+Siaquad is a trimmable 2.00 MHz quadrature oscillator IP on SKY130, the I/Q
+reference of a low-IF receiver. The loop is the VDDDA oscillator of "VDDDA –
+New 'Voltage Differencing' Device for Analog Signal Processing" (Herencsar,
+Sotner, Metin, Koton, Vrba), section 2: a first-order all-pass filter on VDDDA1
+with C1, cascaded with a lossy integrator on VDDDA2 with R and C2. A 6-bit
+current-steering DAC trims gm1 on the production tester, an amplitude loop in
+the bias block holds the output level, and in test mode a comparator and a
+divide-by-16 counter bring the frequency out on FOUT. Every block is
+transistors on the PDK's devices. Nothing is drawn yet.
+
+```
+        D[5:0] --> DAC --> I_B1 -------------+      0.5 I_B1 + amplitude loop
+                                             v                  v
+  x ----> VDDDA1 (all-pass) --> z1 = VO1 ---+---> VDDDA2 (lossy integrator) --> VO2 = x - z1 + vref
+  ^          C1 on z1, ap = 2 z1 - x         |        z = x, R and C2 on x
+  +------------------------------------------|--------------+
+                                             +--> comparator --> divide by 16 --> FOUT   (TM only)
+  IREF --> bias mirror (every tail, DAC reference, comparator, amplitude loop on x)
+```
+
+We take VO1 = z1 and VO2 = x - z1 + vref instead of the paper's all-pass
+output, because that pair is in quadrature for every gm1, R and C, and the
+trim only holds the frequency.
+
+## Results
+
+The figures below come from one run of `.ci/run` (`signoff run
+signoff/siaquad.toml`, verdict SIGNOFF OPEN) on the schematic: every block as
+transistors, the divider as synthesised PDK cells, no layout. The trimmed rows
+are at the code that the transistor search picked at that corner (18 at tt,
+35 at slow, 8 at fast).
+
+| Row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Frequency after trim (MHz) | 1.97 to 2.03 | 1.989 | 1.993 | 2.018 |
+| Quadrature phase error after trim (deg) | -3 to 3 | -1.04 | -0.94 | -1.19 |
+| THD of Vo1 after trim (%) | at most 4 | 1.00 | 1.08 | 1.55 |
+| THD of Vo2 after trim (%) | at most 4 | 2.58 | 2.55 | 3.58 |
+| Start-up to 90% of settled amplitude (us) | at most 15 | 0 | 0 | 0 |
+| Vo1/Vo2 amplitude ratio after trim (stretch) | 0.9 to 1.1 | 1.13 | 1.40 | 0.91 |
+| Drift from a 27 C trim (%, reported) | none | 0 | 2.40 | -2.39 |
+| Frequency at code 0 (MHz) | at most 1.80 | 1.297 | 1.031 | 1.605 |
+| Frequency at code 63 (MHz) | at least 2.20 | 2.733 | 2.308 | 3.151 |
+| Smaller amplitude at codes 0 and 63 (mV) | at least 50 | 61.3 | 56.4 | 69.5 |
+| Frequency at code 32, untrimmed (MHz) | reported | 2.294 | 1.946 | 2.686 |
+| Smaller amplitude at code 32 (mV) | at least 50 | 71.1 | 64.3 | 79.7 |
+| Quadrature phase error at code 32 (deg) | -3 to 3 | -1.23 | | |
+| Same, 5 mismatch seeds (deg) | -3 to 3 | -1.81 to -1.24 | | |
+| Supply current, code 32, TM off (uA) | at most 450 | 405.7 | | |
+| DAC DNL, 30 mismatch seeds (LSB) | -0.5 to 0.5 | -0.15 to 0.21 | | |
+| DAC non-monotonic steps, 30 seeds | 0 | 0 | | |
+| Phase margin, OTA1 on the all-pass filter (deg) | at least 60 | 89.0 | 89.0 | 89.1 |
+| Phase margin, DDA1 (deg) | at least 60 | 71.9 | 75.8 | 68.5 |
+| Phase margin, DDA2 (deg) | at least 60 | 73.4 | 75.5 | 71.7 |
+| Envelope overshoot after a 10% reference step, worst of codes 0, 32, 63 (%) | at most 20 | 0.08 | 0.31 | 4.28 |
+| 16 x FOUT against Vo1 with TM off (%) | -0.25 to 0.25 | -0.003 | 0.007 | -0.006 |
+
+The start-up time reads 0 because the EN edge kicks the loop to a larger
+amplitude than the settled one, so both outputs never fall below 90% of their
+settled level. The model, the divider's logic bench and its OpenROAD flow are
+not built yet, and those rows stand on the pending list together with the
+other parts that are not built (signoff/pending).
+
+## Set-up
+
+Run the oscillator at typical and print its figures:
+
+    make osc
+
+Run the tests (the Tcl measurement tests, then `signoff run` on every
+configuration in signoff/):
+
+    make check
+
+The second command is the project's test command, and `.ci/run` runs it.
+It needs ngspice, Yosys, tclsh with tcllib, the SKY130 PDK under `PDK_ROOT`
+(default `/opt/pdk`) and the sign-off command `signoff`, which judges every
+row of the specification. The last line that `signoff run` prints is the
+verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+miss is on the pending list in signoff/pending.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| cells/ | one SPICE subcircuit a block, and the top level cells/siaquad.spice |
+| cells/dac_array.tcl | script that types out cells/dac_array.spice |
+| rtl/ | the FOUT divider in SystemVerilog |
+| scripts/ | divider synthesis and netlist scripts, the `wave` Tcl package |
+| benches/ | ngspice decks, their Tcl post-processing and the trim search |
+| tests/ | tcltest cases of the `wave` package, and the planted fault |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| doc/ | design review and design notes |
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.71 to 1.89 V |
+| IREF | input | 10 uA bench current into the pin |
+| EN | input | oscillator enable. Low turns every current off and holds x and z1 at VSS |
+| TM | input | test mode: comparator and divider on |
+| D[5:0] | input | trim code, static |
+| VO1, VO2 | output | quadrature outputs, capacitive load of 0.2 pF each |
+| FOUT | output | VO1 frequency / 16 in test mode, low otherwise, 5 pF load |
