@@ -5,14 +5,14 @@
 vdac vdd_dac 0 {vdd}
 vbench vdd_bench 0 {vdd}
 
-* Reference, 5 uA with 10 Mohm || 1 pF
-iref vdd_bench irefd dc 5u
+* Reference, 7.5 uA (what the bias block gives at tt) with 10 Mohm || 1 pF
+iref vdd_bench irefd dc 7.5u
 rref vdd_bench irefd 10meg
 cref vdd_bench irefd 1p
 
-* Outputs into the pfet diode level of the receiving blocks
-vout1 iout1 0 1.0
-vout2 iout2 0 1.0
+* Outputs at the pfet diode level of the receiving blocks (1.2 V at tt, code 32)
+vout1 iout1 0 1.2
+vout2 iout2 0 1.2
 
 * Logic through 100 ohm with 2 ns edges
 ven en_src 0 dc {vdd} pulse(0 {vdd} 0 2n 2n 1 2)

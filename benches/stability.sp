@@ -15,14 +15,16 @@ rendda1 en_drive en_dda1 100
 rendda2 en_drive en_dda2 100
 
 * ---- bench bias: stands in for the bias block and the DAC (currents sunk out of the pins) ----
-ibias_ota1_a  ota_iota   0 dc 11u
-ibias_dda1_a  ota_idda   0 dc 3.4u
-ibias_ota1_b  dda1_iota  0 dc 11u
-ibias_dda1_b  dda1_idda  0 dc 3.4u
-ibias_ota2_b  dda1_load_iota 0 dc 11u
-ibias_dda2_b  dda1_load_idda 0 dc 8u
-ibias_ota2_c  dda2_iota  0 dc 11u
-ibias_dda2_c  dda2_idda  0 dc 8u
+* the currents that the bias block and the DAC give at tt, code 32: I_B1 15 uA, OTA2 19.4 uA
+* (7.5 uA from the DAC, 9.9 uA steered, 2 uA floor), DDA1 3.5 uA, DDA2 7.3 uA
+ibias_ota1_a  ota_iota   0 dc 15u
+ibias_dda1_a  ota_idda   0 dc 3.5u
+ibias_ota1_b  dda1_iota  0 dc 15u
+ibias_dda1_b  dda1_idda  0 dc 3.5u
+ibias_ota2_b  dda1_load_iota 0 dc 19.4u
+ibias_dda2_b  dda1_load_idda 0 dc 7.3u
+ibias_ota2_c  dda2_iota  0 dc 19.4u
+ibias_dda2_c  dda2_idda  0 dc 7.3u
 * ---- end of bench bias ----
 
 * OTA1 loop: all-pass filter alone, x driven from the DC level through R and C2, broken at VN

@@ -25,14 +25,16 @@ xpref_off VBP EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 
 * sourced currents (pfet unit w=2 l=2 at 2.5 uA)
 xvcn_src VCN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* DAC reference, 7.2 uA
+* DAC reference, 7.2 uA by width, 7.5 uA at tt
 xdac_src IDAC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=5.76 l=2 ad=1.67 as=1.67 pd=12.1 ps=12.1
 
-* sunk currents, each a mirror device under a cascode
-* DDA1 3.4 uA
+* sunk currents, each a mirror device under a cascode. A mirror device sits at
+* a lower drain voltage than the diode, so the copies come out 10 to 15% under
+* their width ratio; the figures are the currents at tt.
+* DDA1 3.5 uA
 xdda1 nd1 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xdda1_c IDDA1 VCN nd1 VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78
-* DDA2 8 uA
+* DDA2 7.3 uA
 xdda2 nd2 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
 xdda2_c IDDA2 VCN nd2 VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.5 ad=0.928 as=0.928 pd=6.98 ps=6.98
 * comparator 5 uA, cut inside the comparator while TM is low

@@ -1,10 +1,10 @@
 * 6-bit current-steering trim DAC with cascoded I_B1 and 0.5 x I_B1 sinks
 .subckt dac VDD VSS IREFD D0 D1 D2 D3 D4 D5 IOUT1 IOUT2 EN
 
-* Reference, 5 uA in. The pin is the cascode gate VCAS, and R drops it by
-* about 0.4 V to the unit gate VBN, so the units sit at VDS of about 0.4 V and
-* the steering pairs keep their headroom at slow. 21 reference units give
-* 0.238 uA a unit and 10 uA out at code 32.
+* Reference, 7.5 uA in from the bias block at tt. The pin is the cascode gate
+* VCAS, and R drops it by about 0.6 V to the unit gate VBN, so the units sit at
+* a VDS of about 0.6 V and the steering pairs keep their headroom at slow.
+* 21 reference units give 0.36 uA a unit and 15 uA out at code 32.
 xres IREFD VBN VSS sky130_fd_pr__res_high_po w=0.35 l=80
 xrefcas VBN IREFD REFD VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=21
 xref REFD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=21

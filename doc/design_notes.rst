@@ -138,6 +138,29 @@ The first run of `.ci/run` (33.5 minutes) had three bench faults, fixed since:
   amplitude reference was lowered by about 10% (3.58% in a single osc run at
   fast, code 8, and 56 mV for the smaller output at slow, codes 0 and 63).
 
+Bench stand-ins out of step with the bias block
+-----------------------------------------------
+
+Reading the cells and benches beside a transient of the whole circuit (tt, code
+32, currents read at 3.9 us) found that the bias block gives the DAC 7.5 uA,
+not the 5 uA that the dac bench fed it, because the DAC reference was raised
+when the frequency was low (above) and the bench was not. The same run gave
+DDA1 3.5 uA and DDA2 7.3 uA, under their width ratios, and I_B1 15 uA at
+code 32, while the stability bench sank 3.4, 8 and 11 uA. The dac bench now
+feeds 7.5 uA and holds the outputs at the 1.2 V they sit at in the loop
+(worst DNL over 30 seeds at tt -0.12 to 0.18 LSB, against -0.15 to 0.21 LSB at
+5 uA), and the stability bench sinks the currents of that run (margins at tt
+89.0, 72.2 and 73.5 degrees, unchanged within 0.3 degrees).
+
+Start-up read as zero
+---------------------
+
+The start-up figure counted only cycles that fell below 90% of the settled
+amplitude, so a loop whose first cycle already swung that far read 0 us, which
+no oscillator can do. It now reads the end of the first cycle from which on
+every cycle of both outputs holds 90%: 1.58 us at tt, code 32 (osc bench
+record, measured with benches/post/measure.tcl).
+
 Run time
 --------
 

@@ -28,28 +28,36 @@ proc settled_figures {path start} {
     return $result
 }
 
-# Time from the EN edge after which every cycle of both outputs stays above 90%
-# of its settled amplitude
+# Time from the EN edge to the end of the first cycle from which on every cycle
+# of both outputs swings at least 90% of its settled amplitude. A cycle runs
+# from one rising crossing of the level to the next, and its swing is half its
+# peak-to-peak.
 proc startup_us {result enable} {
     set data [dict get $result data]
     set times [wave::column $data time]
     set level [dict get $result level]
-    set last $enable
+    set settled_at $enable
     foreach name {v(vo1) v(vo2)} settled {vo1_mv vo2_mv} {
         set floor [expr {0.9e-3 * [dict get $result $settled]}]
         set values [wave::column $data $name]
-        set crossings [wave::rising $times $values $level]
         set previous {}
-        foreach crossing $crossings {
-            if {$previous ne {} && $crossing > $enable} {
+        set first_good {}
+        foreach crossing [wave::rising $times $values $level] {
+            if {$previous ne {} && $previous >= $enable} {
                 lassign [wave::window $times $values $previous $crossing] cycle_times cycle_values
                 set swing [expr {([tcl::mathfunc::max {*}$cycle_values] - [tcl::mathfunc::min {*}$cycle_values]) / 2.0}]
                 if {$swing < $floor} {
-                    set last [expr {max($last, $crossing)}]
+                    set first_good {}
+                } elseif {$first_good eq {}} {
+                    set first_good $crossing
                 }
             }
             set previous $crossing
         }
+        if {$first_good eq {}} {
+            error "$name does not hold 90% of its settled amplitude by the end of the record"
+        }
+        set settled_at [expr {max($settled_at, $first_good)}]
     }
-    return [expr {($last - $enable) * 1e6}]
+    return [expr {($settled_at - $enable) * 1e6}]
 }
