@@ -167,6 +167,6 @@ Run time
 A TM-off transient of the whole circuit (31 us at a 2 ns step) takes about
 50 s on one thread. With TM on, the divider needs `trtol=1`, and a 34 us run
 takes 4 to 5.5 minutes. The trim bench makes up to 8 such runs a corner in
-sequence, so it sets the CI wall time: two green runs of `.ci/run` took 28.4
-and 31.8 minutes (1706 s and 1905 s) on 8 cores, from a clean clone with an
-empty HOME.
+sequence, so it sets the CI wall time: green runs of `.ci/run` took 1706 s,
+1905 s, 2054 s and 1996 s on 8 cores, each from a clean clone with an empty
+HOME.

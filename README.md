@@ -38,7 +38,7 @@ are at the code that the transistor search picked at that corner (18 at tt,
 | Quadrature phase error after trim (deg) | -3 to 3 | -1.04 | -0.94 | -1.19 |
 | THD of Vo1 after trim (%) | at most 4 | 1.00 | 1.08 | 1.55 |
 | THD of Vo2 after trim (%) | at most 4 | 2.58 | 2.55 | 3.58 |
-| Start-up to 90% of settled amplitude (us) | at most 15 | 0 | 0 | 0 |
+| Start-up to 90% of settled amplitude (us) | at most 15 | 1.81 | 1.76 | 1.85 |
 | Vo1/Vo2 amplitude ratio after trim (stretch) | 0.9 to 1.1 | 1.13 | 1.40 | 0.91 |
 | Drift from a 27 C trim (%, reported) | none | 0 | 2.40 | -2.39 |
 | Frequency at code 0 (MHz) | at most 1.80 | 1.297 | 1.031 | 1.605 |
@@ -49,19 +49,21 @@ are at the code that the transistor search picked at that corner (18 at tt,
 | Quadrature phase error at code 32 (deg) | -3 to 3 | -1.23 | | |
 | Same, 5 mismatch seeds (deg) | -3 to 3 | -1.81 to -1.24 | | |
 | Supply current, code 32, TM off (uA) | at most 450 | 405.7 | | |
-| DAC DNL, 30 mismatch seeds (LSB) | -0.5 to 0.5 | -0.15 to 0.21 | | |
+| DAC DNL, 30 mismatch seeds (LSB) | -0.5 to 0.5 | -0.12 to 0.18 | | |
 | DAC non-monotonic steps, 30 seeds | 0 | 0 | | |
-| Phase margin, OTA1 on the all-pass filter (deg) | at least 60 | 89.0 | 89.0 | 89.1 |
-| Phase margin, DDA1 (deg) | at least 60 | 71.9 | 75.8 | 68.5 |
-| Phase margin, DDA2 (deg) | at least 60 | 73.4 | 75.5 | 71.7 |
+| Phase margin, OTA1 on the all-pass filter (deg) | at least 60 | 88.9 | 88.8 | 89.0 |
+| Phase margin, DDA1 (deg) | at least 60 | 72.2 | 76.0 | 68.8 |
+| Phase margin, DDA2 (deg) | at least 60 | 73.5 | 75.7 | 71.8 |
 | Envelope overshoot after a 10% reference step, worst of codes 0, 32, 63 (%) | at most 20 | 0.08 | 0.31 | 4.28 |
 | 16 x FOUT against Vo1 with TM off (%) | -0.25 to 0.25 | -0.003 | 0.007 | -0.006 |
 
-The start-up time reads 0 because the EN edge kicks the loop to a larger
-amplitude than the settled one, so both outputs never fall below 90% of their
-settled level. The model, the divider's logic bench and its OpenROAD flow are
-not built yet, and those rows stand on the pending list together with the
-other parts that are not built (signoff/pending).
+The start-up time is taken from the EN edge to the end of the first cycle from
+which on every cycle of both outputs swings at least 90% of its settled
+amplitude. The amplitude ratio is a stretch row: it is k = omega R C2, which
+the trim does not hold, and it misses at tt (1.13) and slow (1.40). The model,
+the divider's logic bench and its OpenROAD flow are not built yet, and those
+rows stand on the pending list together with the other parts that are not
+built (signoff/pending).
 
 ## Set-up
 
