@@ -10,11 +10,11 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all build divider dac-array test signoff check osc bench clean
+.PHONY: all build divider dac-array layout layout-png test signoff check osc bench crossings clean
 
 all: build
 
-build: divider dac-array
+build: divider dac-array layout
 
 # divider: synthesis and its netlist of kit cells
 divider: $(DIVIDER_SPICE)
@@ -32,6 +32,22 @@ dac-array:
 	tclsh cells/dac_array.tcl > build/cells/dac_array.spice
 	cmp build/cells/dac_array.spice cells/dac_array.spice
 
+# DAC unit array layout. Magic exits 0 after a script error, so the GDS is
+# removed first and must be there afterwards.
+LAYOUT_GDS := build/layout/dac_array.gds
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+layout:
+	@mkdir -p build/layout
+	rm -f $(LAYOUT_GDS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dac_array.tcl < /dev/null > build/layout/dac_array.log 2>&1
+	@test -s $(LAYOUT_GDS) || { tail -20 build/layout/dac_array.log; exit 1; }
+	@sed -n '/^dac_array:/,/Generating/{/Generating/!p}' build/layout/dac_array.log
+
+# picture of the array for the docs, committed with its script
+layout-png: layout
+	klayout -zz -r doc/dac_array_layout.py -rd gds=$(LAYOUT_GDS) -rd png=doc/dac_array_layout.png
+
 test:
 	tclsh tests/all.tcl
 
@@ -46,6 +62,14 @@ bench: build
 
 osc: build
 	signoff sim signoff/siaquad.toml osc --corner tt
+
+# block benches at the crossings, outside CI, into build/crossings.rst:
+# make crossings JOBS=8, or a part with CROSSINGS=ss_hot,ff_cold BENCHES=ends
+JOBS ?= $(shell nproc)
+CROSSINGS ?= all
+BENCHES ?= ends,osc,stability,dac,comparator,idd
+crossings: build
+	tclsh scripts/crossings.tcl -jobs $(JOBS) -crossings $(CROSSINGS) -benches $(BENCHES)
 
 clean:
 	rm -rf build

@@ -81,7 +81,8 @@ print nonmonotonic_steps
 let i_code0_ua = i1[0] * 1e6
 let i_code32_ua = i1[32] * 1e6
 let i_code63_ua = i1[63] * 1e6
-let ratio_error_pct = abs(i2[32] / (0.5 * i1[32]) - 1) * 100
+* IOUT2 is 0.375 of IOUT1 by its device widths
+let ratio_error_pct = abs(i2[32] / (0.375 * i1[32]) - 1) * 100
 let idd_dac_ua = idd[32] * 1e6
 print i_code0_ua i_code32_ua i_code63_ua ratio_error_pct idd_dac_ua
 .endc

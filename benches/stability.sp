@@ -1,124 +1,184 @@
-VDDDA loop stability: OTA1 on the all-pass filter, DDA1 and DDA2 opened at WFB
+VDDDA loop stability at codes 0, 32 and 63: OTA1 on the all-pass filter, DDA1 and DDA2 opened at WFB
 
-* Each loop is broken with a Tian probe: a 0 V source in series (run 1 drives its AC) and a
-* shunt current source on the driving side (run 2). The three circuits share only ideal sources,
-* so the three probes can be driven together.
+* Each code has its own copy of the oscillator, bias block and DAC included, with x split
+* in two: VDDDA2's z output drives its own R and C2 (x2), so the oscillator loop is open
+* and OTA1 works on the all-pass filter alone. The three probes of a copy sit in one
+* circuit, so every loop gets its own voltage and current run. The copies share only
+* ideal sources and are probed together.
 
-.param level={vdd/3}
+* With x at DC the amplitude detector sees no envelope, and its integrator sits at full
+* gain and steers the whole 14 uA to OTA2, so OTA2's tail runs above its value in the
+* settled oscillator. This moves VDDDA2's operating point only, since none of the three
+* loops goes through OTA2.
 
-* supplies and enable
+.include cells/dac.spice
+
+.subckt loops vdd en_src code=32
+
+* pins through 100 ohm
+ren en_src en 100
+rtm tm 0 100
+vd0 d0_src 0 {vdd*(floor(code/1)-2*floor(code/2))}
+vd1 d1_src 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vd2 d2_src 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vd3 d3_src 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vd4 d4_src 0 {vdd*(floor(code/16)-2*floor(code/32))}
+vd5 d5_src 0 {vdd*(floor(code/32)-2*floor(code/64))}
+rd0 d0_src d0 100
+rd1 d1_src d1 100
+rd2 d2_src d2 100
+rd3 d3_src d3 100
+rd4 d4_src d4 100
+rd5 d5_src d5 100
+
+* bench current 10 uA through 10 Mohm || 1 pF
+iref 0 iref 10u
+rsrc iref 0 10Meg
+csrc iref 0 1p
+
+* top level as in cells/siaquad.spice, with x split into x and x2
+xrail_p vdde enb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrail_n vsse en 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+xrtop vdde x 0 sky130_fd_pr__res_high_po w=2 l=228.2
+xrbot x vsse 0 sky130_fd_pr__res_high_po w=2 l=113.7
+xc2 x 0 sky130_fd_pr__cap_mim_m3_1 w=56.6 l=56.6
+xclamp_x x enb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+xrtop2 vdde x2 0 sky130_fd_pr__res_high_po w=2 l=228.2
+xrbot2 x2 vsse 0 sky130_fd_pr__res_high_po w=2 l=113.7
+xc2_2 x2 0 sky130_fd_pr__cap_mim_m3_1 w=56.6 l=56.6
+xclamp_x2 x2 enb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+xc1 z1 0 sky130_fd_pr__cap_mim_m3_1 w=56.6 l=56.6
+xclamp_z z1 enb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+xrref1 vdde vrefa 0 sky130_fd_pr__res_high_po w=1 l=350.5
+xrref2 vrefa vref 0 sky130_fd_pr__res_high_po w=1 l=16.6
+xrref3 vref vsse 0 sky130_fd_pr__res_high_po w=1 l=183.4
+xcref vref 0 sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xcrefa vrefa 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
+xrdc1 vdde vdc 0 sky130_fd_pr__res_high_po w=1 l=737.5
+xrdc2 vdc vsse 0 sky130_fd_pr__res_high_po w=1 l=368.3
+xcdc vdc 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* VDDDA1, all-pass filter, probes at VN and WFB
+xap vdd 0 x fb_ota1 z1 x z1 ap fb_dda1 ib1 idda1 en vddda
+vprobe_ota1 fb_ota1 z1 dc 0 ac 0
+iprobe_ota1 0 z1 dc 0 ac 0
+vprobe_dda1 fb_dda1 ap dc 0 ac 0
+iprobe_dda1 0 ap dc 0 ac 0
+xcap ap 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* VDDDA2, lossy integrator on x2, probe at WFB
+xli vdd 0 x ap x2 z1 vref vo2 fb_dda2 ib2 idda2 en vddda
+vprobe_dda2 fb_dda2 vo2 dc 0 ac 0
+iprobe_dda2 0 vo2 dc 0 ac 0
+
+xdac vdd 0 idac d0 d1 d2 d3 d4 d5 ib1 ib2 en dac
+xbias vdd 0 iref en enb x vdc vrefa idac idda1 idda2 ib2 icmp bias
+xcmp vdd 0 z1 vref cmpout tm icmp comparator
+
+* pin and wire loads
+cvo1 z1 0 0.2p
+cvo2 vo2 0 0.2p
+cw_x x 0 60f
+cw_x2 x2 0 60f
+cw_z z1 0 60f
+cw_ap ap 0 20f
+cw_vo2 vo2 0 30f
+cw_vref vref 0 40f
+cw_ib1 ib1 0 20f
+cw_ib2 ib2 0 20f
+cw_cmp cmpout 0 10f
+
+.ends loops
+
 vdd vdd 0 {vdd}
-vlevel level 0 {level}
-ven en_drive 0 {vdd}
-renota en_drive en_ota 100
-rendda1 en_drive en_dda1 100
-rendda2 en_drive en_dda2 100
+ven en_src 0 {vdd}
 
-* ---- bench bias: stands in for the bias block and the DAC (currents sunk out of the pins) ----
-* the currents that the bias block and the DAC give at tt, code 32: I_B1 15 uA, OTA2 19.4 uA
-* (7.5 uA from the DAC, 9.9 uA steered, 2 uA floor), DDA1 3.5 uA, DDA2 7.3 uA
-ibias_ota1_a  ota_iota   0 dc 15u
-ibias_dda1_a  ota_idda   0 dc 3.5u
-ibias_ota1_b  dda1_iota  0 dc 15u
-ibias_dda1_b  dda1_idda  0 dc 3.5u
-ibias_ota2_b  dda1_load_iota 0 dc 19.4u
-ibias_dda2_b  dda1_load_idda 0 dc 7.3u
-ibias_ota2_c  dda2_iota  0 dc 19.4u
-ibias_dda2_c  dda2_idda  0 dc 7.3u
-* ---- end of bench bias ----
-
-* OTA1 loop: all-pass filter alone, x driven from the DC level through R and C2, broken at VN
-xota vdd 0 ota_x ota_vn ota_z1 ota_x ota_z1 ota_ap ota_ap ota_iota ota_idda en_ota vddda
-rota_x level ota_x 12.4k
-cota_x ota_x 0 6.4p
-cota_z1 ota_z1 0 6.4p
-cota_pin ota_z1 0 0.2p
-cota_comparator ota_z1 0 20f
-cota_ap ota_ap 0 20f
-xcapota_ap ota_ap 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-vprobe_ota ota_vn ota_z1 dc 0 ac 1
-iprobe_ota 0 ota_z1 dc 0 ac 0
-
-* DDA1 loop: same all-pass filter, broken at WFB, ap loaded by its 0.2 pF MIM, a VDDDA2 VN input and wire
-xdda1 vdd 0 dda1_x dda1_z1 dda1_z1 dda1_x dda1_z1 dda1_ap dda1_wfb dda1_iota dda1_idda en_dda1 vddda
-rdda1_x level dda1_x 12.4k
-cdda1_x dda1_x 0 6.4p
-cdda1_z1 dda1_z1 0 6.4p
-cdda1_pin dda1_z1 0 0.2p
-cdda1_comparator dda1_z1 0 20f
-cdda1_ap dda1_ap 0 20f
-xcapdda1_ap dda1_ap 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-vprobe_dda1 dda1_wfb dda1_ap dc 0 ac 1
-iprobe_dda1 0 dda1_ap dc 0 ac 0
-
-* The load VDDDA2 has its OTA output on its own R and C2, away from x, so the oscillator loop stays open.
-xdda1_load vdd 0 level dda1_ap dda1_load_x level level dda1_load_vo2 dda1_load_vo2 dda1_load_iota dda1_load_idda en_dda1 vddda
-rdda1_load_x level dda1_load_x 12.4k
-cdda1_load_x dda1_load_x 0 6.4p
-cdda1_load_vo2 dda1_load_vo2 0 0.3p
-
-* DDA2 loop: lossy integrator with x on R and C2, ap, z1 and vref held at the DC level, broken at WFB
-xdda2 vdd 0 level level dda2_x level level dda2_vo2 dda2_wfb dda2_iota dda2_idda en_dda2 vddda
-rdda2_x level dda2_x 12.4k
-cdda2_x dda2_x 0 6.4p
-cdda2_vo2 dda2_vo2 0 0.3p
-vprobe_dda2 dda2_wfb dda2_vo2 dc 0 ac 1
-iprobe_dda2 0 dda2_vo2 dc 0 ac 0
+xcode0 vdd en_src loops code=0
+xcode32 vdd en_src loops code=32
+xcode63 vdd en_src loops code=63
 
 .control
-save v(ota_z1) v(ota_vn) vprobe_ota#branch v(dda1_ap) v(dda1_wfb) vprobe_dda1#branch v(dda2_vo2) v(dda2_wfb) vprobe_dda2#branch
+save v(xcode0.z1) v(xcode0.fb_ota1) v.xcode0.vprobe_ota1#branch
+save v(xcode0.ap) v(xcode0.fb_dda1) v.xcode0.vprobe_dda1#branch
+save v(xcode0.vo2) v(xcode0.fb_dda2) v.xcode0.vprobe_dda2#branch
+save v(xcode32.z1) v(xcode32.fb_ota1) v.xcode32.vprobe_ota1#branch
+save v(xcode32.ap) v(xcode32.fb_dda1) v.xcode32.vprobe_dda1#branch
+save v(xcode32.vo2) v(xcode32.fb_dda2) v.xcode32.vprobe_dda2#branch
+save v(xcode63.z1) v(xcode63.fb_ota1) v.xcode63.vprobe_ota1#branch
+save v(xcode63.ap) v(xcode63.fb_dda1) v.xcode63.vprobe_dda1#branch
+save v(xcode63.vo2) v(xcode63.fb_dda2) v.xcode63.vprobe_dda2#branch
 
-* run 1: voltage injection
-ac dec 40 10 20g
+* two runs a loop, voltage then current injection, in every copy at once
+foreach loop ota1 dda1 dda2
+  foreach code 0 32 63
+    alter @v.xcode{$code}.vprobe_{$loop}[acmag] = 1
+  end
+  ac dec 40 10 20g
+  set voltage_{$loop} = $curplot
 
-* run 2: current injection
-alter @vprobe_ota[acmag] = 0
-alter @vprobe_dda1[acmag] = 0
-alter @vprobe_dda2[acmag] = 0
-alter @iprobe_ota[acmag] = 1
-alter @iprobe_dda1[acmag] = 1
-alter @iprobe_dda2[acmag] = 1
-ac dec 40 10 20g
+  foreach code 0 32 63
+    alter @v.xcode{$code}.vprobe_{$loop}[acmag] = 0
+    alter @i.xcode{$code}.iprobe_{$loop}[acmag] = 1
+  end
+  ac dec 40 10 20g
+  set current_{$loop} = $curplot
 
-* loop gain T = (Tv Ti - 1) / (Tv + Ti + 2)
-let tv_ota = -ac1.v(ota_z1) / ac1.v(ota_vn)
-let iy_ota = -vprobe_ota#branch
-let ti_ota = (1 - iy_ota) / iy_ota
-let t_ota = (tv_ota * ti_ota - 1) / (tv_ota + ti_ota + 2)
+  foreach code 0 32 63
+    alter @i.xcode{$code}.iprobe_{$loop}[acmag] = 0
+  end
+end
 
-let tv_dda1 = -ac1.v(dda1_ap) / ac1.v(dda1_wfb)
-let iy_dda1 = -vprobe_dda1#branch
-let ti_dda1 = (1 - iy_dda1) / iy_dda1
-let t_dda1 = (tv_dda1 * ti_dda1 - 1) / (tv_dda1 + ti_dda1 + 2)
+* loop gain T = (Tv Ti - 1) / (Tv + Ti + 2), phase margin at the first unity crossing
+foreach code 0 32 63
+  let tv = -{$voltage_ota1}.v(xcode{$code}.z1) / {$voltage_ota1}.v(xcode{$code}.fb_ota1)
+  let iy = -{$current_ota1}.v.xcode{$code}.vprobe_ota1#branch
+  let ti = (1 - iy) / iy
+  let t = (tv * ti - 1) / (tv + ti + 2)
+  let gain_ota1_code{$code} = db(t)
+  let phase_ota1_code{$code} = 180 / pi * cph(t)
 
-let tv_dda2 = -ac1.v(dda2_vo2) / ac1.v(dda2_wfb)
-let iy_dda2 = -vprobe_dda2#branch
-let ti_dda2 = (1 - iy_dda2) / iy_dda2
-let t_dda2 = (tv_dda2 * ti_dda2 - 1) / (tv_dda2 + ti_dda2 + 2)
+  let tv = -{$voltage_dda1}.v(xcode{$code}.ap) / {$voltage_dda1}.v(xcode{$code}.fb_dda1)
+  let iy = -{$current_dda1}.v.xcode{$code}.vprobe_dda1#branch
+  let ti = (1 - iy) / iy
+  let t = (tv * ti - 1) / (tv + ti + 2)
+  let gain_dda1_code{$code} = db(t)
+  let phase_dda1_code{$code} = 180 / pi * cph(t)
 
-let gain_ota = db(t_ota)
-let phase_ota = 180 / pi * cph(t_ota)
-let gain_dda1 = db(t_dda1)
-let phase_dda1 = 180 / pi * cph(t_dda1)
-let gain_dda2 = db(t_dda2)
-let phase_dda2 = 180 / pi * cph(t_dda2)
+  let tv = -{$voltage_dda2}.v(xcode{$code}.vo2) / {$voltage_dda2}.v(xcode{$code}.fb_dda2)
+  let iy = -{$current_dda2}.v.xcode{$code}.vprobe_dda2#branch
+  let ti = (1 - iy) / iy
+  let t = (tv * ti - 1) / (tv + ti + 2)
+  let gain_dda2_code{$code} = db(t)
+  let phase_dda2_code{$code} = 180 / pi * cph(t)
+end
 
-* phase margin at the first unity-gain crossing
-meas ac f_ota1 when gain_ota = 0 fall = 1
-meas ac phase_at_ota1 find phase_ota at = f_ota1
-meas ac f_dda1 when gain_dda1 = 0 fall = 1
-meas ac phase_at_dda1 find phase_dda1 at = f_dda1
-meas ac f_dda2 when gain_dda2 = 0 fall = 1
-meas ac phase_at_dda2 find phase_dda2 at = f_dda2
+foreach loop ota1 dda1 dda2
+  foreach code 0 32 63
+    meas ac f_{$loop}_code{$code} when gain_{$loop}_code{$code} = 0 fall = 1
+    meas ac phase_at_{$loop}_code{$code} find phase_{$loop}_code{$code} at = f_{$loop}_code{$code}
+    let pm_{$loop}_code{$code}_deg = 180 + phase_at_{$loop}_code{$code}
+    let unity_{$loop}_code{$code}_mhz = f_{$loop}_code{$code} / 1e6
+  end
+end
 
-let pm_ota1_deg = 180 + phase_at_ota1
-let pm_dda1_deg = 180 + phase_at_dda1
-let pm_dda2_deg = 180 + phase_at_dda2
-let unity_ota1_mhz = f_ota1 / 1e6
-let unity_dda1_mhz = f_dda1 / 1e6
-let unity_dda2_mhz = f_dda2 / 1e6
+* worst of the three codes, written out so that a failed measure leaves no figure
+foreach loop ota1 dda1 dda2
+  let pm_{$loop}_lower = (pm_{$loop}_code0_deg + pm_{$loop}_code32_deg - abs(pm_{$loop}_code0_deg - pm_{$loop}_code32_deg)) / 2
+  let pm_{$loop}_deg = (pm_{$loop}_lower + pm_{$loop}_code63_deg - abs(pm_{$loop}_lower - pm_{$loop}_code63_deg)) / 2
+end
+
 print pm_ota1_deg pm_dda1_deg pm_dda2_deg
-print unity_ota1_mhz unity_dda1_mhz unity_dda2_mhz
+print pm_ota1_code0_deg pm_ota1_code32_deg pm_ota1_code63_deg
+print pm_dda1_code0_deg pm_dda1_code32_deg pm_dda1_code63_deg
+print pm_dda2_code0_deg pm_dda2_code32_deg pm_dda2_code63_deg
+print unity_ota1_code0_mhz unity_ota1_code32_mhz unity_ota1_code63_mhz
+print unity_dda1_code0_mhz unity_dda1_code32_mhz unity_dda1_code63_mhz
+print unity_dda2_code0_mhz unity_dda2_code32_mhz unity_dda2_code63_mhz
 .endc
 
 .end

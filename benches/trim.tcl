@@ -1,4 +1,4 @@
-# Production trim on transistors: successive search on FOUT, then a TM-off run at the pick
+# Production trim on transistors: successive search on Vo1, then a TM-off run at the pick
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. scripts]
 package require wave
 
@@ -6,6 +6,17 @@ set root [pwd]
 set work $env(SIGNOFF_DIR)
 set target 2.0e6
 set corner_temp $env(SIGNOFF_TEMP)
+set runs 0
+set active {}
+
+# The tester searches on FOUT with TM on. Until the model-guided search exists, we
+# search on Vo1 with TM off, because a TM-on run costs several TM-off ones, and the
+# testmode bench holds 16 x FOUT to Vo1 within 0.25%.
+# A search run stops at 18 us and counts whole cycles from 15 us, where code 32 at
+# slow reads 0.03% under its settled frequency and tt and fast read closer.
+set search_start 15e-6
+set search_stop 18e-6
+set final_stop 31e-6
 
 # header with the temperature replaced, for the 27 C search
 proc header_at {temp} {
@@ -23,8 +34,8 @@ proc header_at {temp} {
     return $path
 }
 
-# Deck of one run; tm=1 records FOUT, tm=0 records both outputs
-proc write_deck {name header code tm} {
+# TM-off deck of one run
+proc write_deck {name header code stop signals} {
     global env root work
     set folder [file join $work $name]
     file mkdir $folder
@@ -32,80 +43,86 @@ proc write_deck {name header code tm} {
     puts $handle "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa"
     puts $handle "setcs sourcepath = ( \$sourcepath '$root' )"
     close $handle
-    if {$tm} {
-        set stop 34u
-        set signals "v(fout)"
-    } else {
-        set stop 31u
-        set signals "v(vo1) v(vo2)"
-    }
     set handle [open [file join $folder run.sp] w]
     puts $handle "Siaquad trim run $name"
     puts $handle ".include $header"
     puts $handle ".include $env(SIGNOFF_NETLIST)"
-    puts $handle ".param code=$code tm=$tm"
+    puts $handle ".param code=$code tm=0"
     puts $handle ".include [file join $root benches harness.inc]"
-    if {$tm} {
-        # the kit's flip-flops miscount under the default truncation error control
-        puts $handle ".option trtol=1 chgtol=1e-16"
-    }
     puts $handle ".tran 2n $stop"
     puts $handle ".control\nset wr_singlescale\nset wr_vecnames\nsave $signals\nrun"
     puts $handle "wrdata [file join $folder wave.txt] $signals\n.endc\n.end"
     close $handle
-    return $folder
+    return [list $folder $stop]
 }
 
-proc start_run {folder} {
-    return [open "|sh -c {cd $folder && exec ngspice -b run.sp > run.log 2>&1}" r]
+proc start_run {run} {
+    incr ::runs
+    set folder [lindex $run 0]
+    set channel [open "|sh -c {cd $folder && exec ngspice -b run.sp > run.log 2>&1}" r]
+    dict set ::active $channel [pid $channel]
+    return $channel
 }
 
-proc finish_run {channel folder} {
+# ngspice can stop a transient early and still exit 0, so the record must reach the stop time
+proc finish_run {channel run} {
+    lassign $run folder stop
+    dict unset ::active $channel
     if {[catch {close $channel} message]} {
         error "ngspice failed in $folder: $message"
     }
-    if {![file exists [file join $folder wave.txt]]} {
-        error "no waveform in $folder"
+    set data [wave::read_table [file join $folder wave.txt]]
+    set end [lindex [wave::column $data time] end]
+    if {$end < 0.999 * $stop} {
+        error "the record in $folder ends at $end s, short of $stop s"
     }
+    return $data
 }
 
-# 16 x FOUT frequency, from the third rising edge on, so the first two periods are skipped
-proc fout_frequency {folder} {
-    global env
-    set data [wave::read_table [file join $folder wave.txt]]
+# Vo1 frequency over whole cycles from the start of the settled window
+proc search_frequency {data} {
     set times [wave::column $data time]
-    set edges [wave::rising $times [wave::column $data v(fout)] [expr {$env(SIGNOFF_VDD) / 2.0}]]
-    if {[llength $edges] == 3} {
-        # No fourth edge before the end: the frequency is below this bound,
-        # which settles the search only when the bound is under the target.
-        set bound [expr {16.0 / ([lindex $times end] - [lindex $edges 2])}]
-        if {$bound <= $::target} {
-            set ::bounded($folder) 1
-            return $bound
-        }
-    }
-    if {[llength $edges] < 4} {
-        error "only [llength $edges] FOUT edges in $folder"
-    }
-    set measured [lrange $edges 2 end]
-    set periods [expr {[llength $measured] - 1}]
-    return [expr {16.0 * $periods / ([lindex $measured end] - [lindex $measured 0])}]
+    set vo1 [wave::column $data v(vo1)]
+    lassign [wave::window $times $vo1 $::search_start [lindex $times end]] - window
+    set level [expr {[tcl::mathop::+ {*}$window] / double([llength $window])}]
+    return [lindex [wave::frequency $times $vo1 $level $::search_start 2] 0]
 }
 
 # One search step for every search, side by side
 proc measure_codes {requests} {
     set running {}
     foreach {key header code} $requests {
-        set folder [write_deck ${key}_code$code $header $code 1]
-        lappend running $key $code $folder [start_run $folder]
+        set run [write_deck ${key}_code$code $header $code $::search_stop v(vo1)]
+        lappend running $key $code $run [start_run $run]
     }
     set results {}
-    foreach {key code folder channel} $running {
-        finish_run $channel $folder
-        lappend results $key $code [fout_frequency $folder]
+    foreach {key code run channel} $running {
+        lappend results $key $code [search_frequency [finish_run $channel $run]]
     }
     return $results
 }
+
+# Every run reads the harness and its includes from the work tree, so an edit during
+# the trim would mix two circuits. We keep their text and compare it before the figures.
+proc harness_text {} {
+    global root
+    set text {}
+    set paths [list benches/harness.inc]
+    set handle [open [file join $root benches harness.inc] r]
+    foreach line [split [read $handle] \n] {
+        if {[regexp -nocase {^\s*\.include\s+(\S+)} $line - path]} {
+            lappend paths $path
+        }
+    }
+    close $handle
+    foreach path $paths {
+        set handle [open [file join $root $path] r]
+        dict set text $path [read $handle]
+        close $handle
+    }
+    return $text
+}
+set harness [harness_text]
 
 # searches: key -> header; frequency rises with the code
 set searches [dict create corner [header_at $corner_temp]]
@@ -125,19 +142,14 @@ if {[catch {
         }
         foreach {key trial frequency} [measure_codes $requests] {
             dict set seen $key $trial $frequency
-            # a bound is printed under its own name, never as a measured frequency
-            set name search_${key}_code$trial
-            if {[info exists ::bounded([file join $::work ${key}_code$trial])]} {
-                append name _below
-            }
-            puts "$name = [format %.6g [expr {$frequency / 1e6}]]"
+            puts "search_${key}_code$trial = [format %.6g [expr {$frequency / 1e6}]]"
             if {$frequency <= $target} {
                 dict set code $key $trial
             }
         }
     }
 
-    # the nearest of the code found and the next one up
+    # nearest of the code found and the next one up
     set requests {}
     dict for {key header} $searches {
         foreach candidate [list [dict get $code $key] [expr {min([dict get $code $key] + 1, 63)}]] {
@@ -148,6 +160,7 @@ if {[catch {
     }
     foreach {key trial frequency} [measure_codes $requests] {
         dict set seen $key $trial $frequency
+        puts "search_${key}_code$trial = [format %.6g [expr {$frequency / 1e6}]]"
     }
     dict for {key header} $searches {
         set low [dict get $code $key]
@@ -158,12 +171,13 @@ if {[catch {
     set pick [dict get $code corner]
     puts "trim_code = $pick"
 
-    # the corner's frequency at the 27 C pick, run beside the final TM-off run
-    set folder [write_deck final_code$pick [dict get $searches corner] $pick 0]
-    set final [start_run $folder]
+    # final run at the pick, beside the corner's run at the 27 C pick
+    set final [write_deck final_code$pick [dict get $searches corner] $pick $final_stop "v(vo1) v(vo2)"]
+    set final_channel [start_run $final]
     if {[dict exists $searches room] && ![dict exists $seen corner [dict get $code room]]} {
         foreach {key trial frequency} [measure_codes [list corner [dict get $searches corner] [dict get $code room]]] {
             dict set seen $key $trial $frequency
+            puts "search_${key}_code$trial = [format %.6g [expr {$frequency / 1e6}]]"
         }
     }
 
@@ -177,11 +191,21 @@ if {[catch {
     }
     puts [format "drift_pct = %.4g" $drift]
 
-    # TM-off run at the pick
-    finish_run $final $folder
+    # trimmed figures
+    finish_run $final_channel $final
+    dict for {path text} [harness_text] {
+        if {$text ne [dict get $harness $path]} {
+            error "$path changed during the trim, so its runs are not of one circuit"
+        }
+    }
     set figures f_mhz,phase_error_deg,thd_vo1_pct,thd_vo2_pct,amplitude_ratio,startup_us,amplitude_mv
-    puts [exec tclsh [file join $root benches post measure.tcl] [file join $folder wave.txt] -figures $figures]
+    puts [exec tclsh [file join $root benches post measure.tcl] [file join [lindex $final 0] wave.txt] -figures $figures]
+    puts "transistor_runs = $runs"
 } message]} {
     puts stderr "trim: $message"
+    # stop the runs still going, so that a failed trim leaves no ngspice behind
+    dict for {channel process} $active {
+        catch {exec kill {*}$process}
+    }
     exit 1
 }

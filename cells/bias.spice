@@ -75,8 +75,10 @@ xrep VDD VREFA RP VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.
 xrep_bleed RP IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrep_cap RP VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* error transconductor, 0.5 uA tail
-xerr_tail nerr VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* error transconductor, about 0.33 uA tail
+* Its gm was cut with the steering tail raised to 14 uA, which had brought the
+* envelope overshoot at code 63 to 17% at fast.
+xerr_tail nerr VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xerr_pk nea PKF nerr nerr sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xerr_rp VINT RP nerr nerr sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xerr_ld nea nea VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -90,8 +92,8 @@ xcf VINT VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xint_off VINT HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcap_off nz HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* steering pair: 10 uA tail, all of it to OTA2 while VINT is low
-xagc_tail nagc VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* steering pair: 14 uA tail, all of it to OTA2 while VINT is low
+xagc_tail nagc VBP VDD VDD sky130_fd_pr__pfet_01v8 w=11.2 l=2 ad=3.25 as=3.25 pd=23.38 ps=23.38
 * low-threshold pair keeps the tail off the rail at slow
 xagc_a nsa VINT nagc nagc sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xagc_b VSS VREFA nagc nagc sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -2,19 +2,19 @@
 .subckt dac VDD VSS IREFD D0 D1 D2 D3 D4 D5 IOUT1 IOUT2 EN
 
 * Reference, 7.5 uA in from the bias block at tt. The pin is the cascode gate
-* VCAS, and R drops it by about 0.6 V to the unit gate VBN, so the units sit at
-* a VDS of about 0.6 V and the steering pairs keep their headroom at slow.
-* 21 reference units give 0.36 uA a unit and 15 uA out at code 32.
-xres IREFD VBN VSS sky130_fd_pr__res_high_po w=0.35 l=80
-xrefcas VBN IREFD REFD VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=21
-xref REFD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=21
+* VCAS, and R drops it by about 0.33 V to the unit gate VBN. A longer R (0.6 V)
+* left the bias block's feed pfet 130 mV of headroom at slow.
+* 16 reference units give 0.47 uA a unit, 18 uA out at code 32 and 33 uA at code 63.
+xres IREFD VBN VSS sky130_fd_pr__res_high_po w=0.35 l=44
+xrefcas VBN IREFD REFD VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
+xref REFD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
 
 * Unit array
 xarray DBASE DB0 DB1 DB2 DB3 DB4 DB5 VBN VSS dac_array
 
 * Array cascodes. One W=1 L=1 per unit, as in the reference, so every unit
 * drain sits at REFD. The base count must follow the array's base.
-xcasbase SUM IREFD DBASE VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10
+xcasbase SUM IREFD DBASE VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7
 xcas0 C0 IREFD DB0 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 xcas1 C1 IREFD DB1 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
 xcas2 C2 IREFD DB2 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
@@ -75,23 +75,25 @@ xdiodecas_1 NGATE IREFD NDRAIN VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.
 xdiodecas_2 NGATE IREFD NDRAIN VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdiodecas_3 NGATE IREFD NDRAIN VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdiodecas_4 NGATE IREFD NDRAIN VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xdiode_1 NDRAIN NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdiode_2 NDRAIN NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdiode_3 NDRAIN NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdiode_4 NDRAIN NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdiode_1 NDRAIN NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdiode_2 NDRAIN NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdiode_3 NDRAIN NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdiode_4 NDRAIN NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * IOUT1, four units
-xout1_1 O1 NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xout1_2 O1 NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xout1_3 O1 NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xout1_4 O1 NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xout1_1 O1 NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xout1_2 O1 NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xout1_3 O1 NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xout1_4 O1 NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xout1cas_1 IOUT1 IREFD O1 VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xout1cas_2 IOUT1 IREFD O1 VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xout1cas_3 IOUT1 IREFD O1 VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xout1cas_4 IOUT1 IREFD O1 VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* IOUT2, two units
-xout2_1 O2 NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* IOUT2, 0.375 of IOUT1
+* OTA2 keeps this share whatever the amplitude loop does. At 0.5 it alone met the
+* oscillation condition at code 63 with high R, and the loop lost control.
+xout2_1 O2 NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xout2_2 O2 NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xout2cas_1 IOUT2 IREFD O2 VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xout2cas_2 IOUT2 IREFD O2 VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

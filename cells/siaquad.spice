@@ -23,9 +23,10 @@ xc2 x VSS sky130_fd_pr__cap_mim_m3_1 w=56.6 l=56.6
 xclamp_x x ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xclamp_z VO1 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* vref = VDD/3 and the amplitude reference vrefa about 45 mV above it
-xrref1 vdde vrefa VSS sky130_fd_pr__res_high_po w=1 l=354.5
-xrref2 vrefa vref VSS sky130_fd_pr__res_high_po w=1 l=12.6
+* vref = VDD/3 and the amplitude reference vrefa about 54 mV above it
+* The reference is set so that Vo2 keeps 55 mV at code 63 at slow, where Vo1/Vo2 is about 2.
+xrref1 vdde vrefa VSS sky130_fd_pr__res_high_po w=1 l=350.5
+xrref2 vrefa vref VSS sky130_fd_pr__res_high_po w=1 l=16.6
 xrref3 vref vsse VSS sky130_fd_pr__res_high_po w=1 l=183.4
 xcref vref VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xcrefa vrefa VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16

@@ -9,14 +9,11 @@ XENN enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.
 * EN low: bias diodes and pfet mirror gates to VDD
 XOFFI IOTA EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XOFFD IDDA EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XOFFP3 mirror_p EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XOFFPC cascode_p EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XOFFDM mirror_a EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XOFFDMC mirror_ac EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * EN low: nfet mirror gates to VSS
 XOFFNP drain_p enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XOFFNN drain_n enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XOFFNC cascode_n enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XOFFND sink_ref enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XOFFDC dda_cascode enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -25,38 +22,34 @@ XOFFDC dda_cascode enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 XOFFZ Z enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XOFFW W enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* OTA bias: diode of two units, tail of four (tail = 2 x IOTA), cascode bias of one
-XOBD1 IOTA IOTA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XOBD2 IOTA IOTA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XOBT1 ota_tail IOTA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XOBT2 ota_tail IOTA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XOBT3 ota_tail IOTA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XOBT4 ota_tail IOTA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XOBC cascode_n IOTA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* narrow diode sets the nfet cascodes so that their mirror devices keep about 0.25 V
-XOBN cascode_n cascode_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* OTA bias: diode of two units, tail of four (tail = 2 x IOTA), cascode bias of a quarter
+* Wide units keep the tail in saturation at slow with 33 uA on the pin (code 63).
+XOBD1 IOTA IOTA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XOBD2 IOTA IOTA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XOBT1 ota_tail IOTA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XOBT2 ota_tail IOTA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XOBT3 ota_tail IOTA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XOBT4 ota_tail IOTA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XOBC cascode_n IOTA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* long standard diode puts the mirror devices below the cascodes at about 0.23 V
+XOBN cascode_n cascode_n VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* OTA input pair, own well tied to the tail
-XOP drain_p VP ota_tail ota_tail sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XON drain_n VN ota_tail ota_tail sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* OTA input pair, own well tied to the tail, XON drives Z directly
+* One nfet mirror is the only mirror in the stage. The three-mirror stage before it
+* put 17 mV of offset sigma on each OTA, doubled at OTA2's input by the all-pass,
+* and the pair's area sets most of what is left.
+XOP drain_p VP ota_tail ota_tail sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XON Z VN ota_tail ota_tail sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
-* nfet mirrors, low threshold so that the pair stays saturated at fast with an input of 0.4 V
-XNPD drain_p drain_p VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNPO sink_n drain_p VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* nfet mirror, wide-swing cascode so that both mirror devices see the same drain voltage
+* A large gate for matching. Its pole (about 60 MHz) lags half the stage's
+* current, which cancels the lead that the pair's output conductance gives z1
+* against C1. Low threshold keeps the diode under 0.8 V at fast with 33 uA on the
+* pin, where a standard device put the VP side of the pair into triode.
+XNPDC drain_p cascode_n nd_p VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNPD nd_p drain_p VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XNPO sink_n drain_p VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XNPC Z cascode_n sink_n VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XNND drain_n drain_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNNO sink_m drain_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNNC cascode_p cascode_n sink_m VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-* pfet cascode mirror to Z
-* Short mirror devices for the mirror pole, longer cascodes for the output resistance.
-* The cascodes sit in their own wells tied to their sources. With the body at VDD
-* the stacked diodes took 1.6 V at slow with a 25 uA pin and starved the nfet
-* cascode below them, so gm stopped rising above a 20 uA pin.
-XPMD mirror_p mirror_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPMC cascode_p cascode_p mirror_p mirror_p sky130_fd_pr__pfet_01v8_lvt w=12 l=0.7 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XPMO source_p mirror_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPMOC Z cascode_p source_p source_p sky130_fd_pr__pfet_01v8_lvt w=12 l=0.7 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * DDA bias: each pair tail is 4 x IDDA, fold reference 0.5 x, cascode bias 0.25 x
 XDBD IDDA IDDA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -70,18 +63,20 @@ XDTB3 tail_b IDDA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=
 XDTB4 tail_b IDDA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XDBR sink_ref IDDA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XDBC dda_cascode IDDA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XDNR sink_ref sink_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDNC dda_cascode dda_cascode VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDNR sink_ref sink_ref VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=3 ad=0.348 as=0.348 pd=2.98 ps=2.98
+XDNC dda_cascode dda_cascode VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * DDA pairs (Z, DN) and (DP, WFB), each in its own well, folded into nfet cascodes
-XDAZ fold_a Z tail_a tail_a sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=6 ad=8.7 as=11.6 pd=1.74 ps=22.32
-XDAN fold_b DN tail_a tail_a sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=6 ad=8.7 as=11.6 pd=1.74 ps=22.32
-XDBP fold_a DP tail_b tail_b sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=6 ad=8.7 as=11.6 pd=1.74 ps=22.32
-XDBF fold_b WFB tail_b tail_b sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=6 ad=8.7 as=11.6 pd=1.74 ps=22.32
+* DDA1's offset reaches OTA2's input one to one, so L is doubled for matching.
+XDAZ fold_a Z tail_a tail_a sky130_fd_pr__pfet_01v8_lvt w=60 l=0.7 nf=6 ad=8.7 as=11.6 pd=1.74 ps=22.32
+XDAN fold_b DN tail_a tail_a sky130_fd_pr__pfet_01v8_lvt w=60 l=0.7 nf=6 ad=8.7 as=11.6 pd=1.74 ps=22.32
+XDBP fold_a DP tail_b tail_b sky130_fd_pr__pfet_01v8_lvt w=60 l=0.7 nf=6 ad=8.7 as=11.6 pd=1.74 ps=22.32
+XDBF fold_b WFB tail_b tail_b sky130_fd_pr__pfet_01v8_lvt w=60 l=0.7 nf=6 ad=8.7 as=11.6 pd=1.74 ps=22.32
 
-* fold sinks: 5 x IDDA each, the tails' share plus 1 x IDDA for the cascode branch
-XDSA fold_a sink_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XDSB fold_b sink_ref VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* fold sinks: about 5 x IDDA each, the tails' share plus the cascode branch
+* Standard threshold at a 0.2 V overdrive keeps their mismatch under the pairs'.
+XDSA fold_a sink_ref VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XDSB fold_b sink_ref VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XDCA mirror_ac dda_cascode fold_a VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XDCB W dda_cascode fold_b VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 

@@ -170,3 +170,473 @@ takes 4 to 5.5 minutes. The trim bench makes up to 8 such runs a corner in
 sequence, so it sets the CI wall time: green runs of `.ci/run` took 1706 s,
 1905 s, 2054 s and 1996 s on 8 cores, each from a clean clone with an empty
 HOME.
+
+Corners, mismatch and the drawn array
+=====================================
+
+The entries below come from the work that closed the corners and mismatch and
+drew the DAC unit array. Unless stated, figures come from single `signoff sim`
+runs on the schematic with the extracted array, and "op" figures from a DC
+operating point of the whole oscillator (`op` with EN high), which is the
+point the loop oscillates around.
+
+OTA offsets doubled at OTA2's input
+-----------------------------------
+
+Under mismatch THD of Vo2 reached 9.1% (osc bench, tt, sample 1). An op run
+over 30 seeds at tt put sigma at 17.3 mV on OTA1's offset (z1 - x), 6.6 mV on
+DDA1's and 37.6 mV on OTA2's input (x - ap), and THD of Vo2 followed |x - vdc|
+from sample to sample. The kit's matching constants explain it. The OTA had
+three mirrors in its signal path, two of low-threshold nfets (w=4 l=0.5) and one
+of low-threshold pfets (w=8 l=0.35), and pfet_01v8_lvt has the worst constant
+of the kit (10.9 mV um against 3.4 mV um for nfet_01v8), so the pfet mirror alone
+gave 10.8 mV. DDA1 added its fold sinks, which sat in triode (VDS 0.16 V against
+VDSAT 0.2 V), and its pfet mirror.
+
+The OTA stage is now a pfet pair (w=32 l=2) with one nfet mirror (w=12 l=4) in a
+wide-swing cascode, and the VN side of the pair drives Z itself. The DDA pairs
+are twice as long, the fold sinks are standard-threshold devices at a 0.2 V
+overdrive, and the DDA cascode bias was raised so that the sinks saturate. In
+the same op run OTA1's sigma is 1.8 mV and OTA2's input 7.7 mV (mean -5.7 mV,
+worst sample -31.8 mV), against the plan's 20 mV at 3 sigma, which these 30
+seeds miss by about 9 mV. The larger DDA mirror that brought DDA1 to 4.5 mV
+was taken back out because it cost DDA2 its phase margin (below). Dropping
+two of the three mirrors also saved about 75 uA (idd bench at tt, 330 uA
+before the range repair added current back).
+
+A slow loop that trims DDA1's output DC was weighed and not built: the offsets
+themselves were cheaper to fix once the matching constants were read, and a
+loop would have needed to settle within the 20 us before the benches measure.
+
+Lead on z1 from the new OTA stage
+---------------------------------
+
+With Z on the pair's drain, the stage's output conductance (about 1 uS at
+15 uA) gave z1 a lead of 1.0 degree against x - z1, and the phase error at
+code 32 went from -1.4 to -2.1 degrees (osc bench at tt, scratch configuration
+with only the OTA stage changed; phases of x, z1, ap and Vo2 taken from one
+record). A larger nfet mirror (w=12 l=4 instead of w=6 l=2) puts a pole near
+60 MHz under half the stage's current, and its lag cancels the lead: -0.77
+degrees at tt in the same set-up. A pfet cascode on the output had no room at
+fast, where the pair's tail sits only about 0.5 V above z1.
+
+Headroom at code 63
+-------------------
+
+Once the range repair raised I_B1 at code 63 to 33 uA, Vo1's THD at fast, code
+63 reached 7.6% (ends bench record) because the VP side of the pair had only
+0.39 V of VDS above a standard-threshold mirror diode at 0.87 V, and at slow
+the tail pfet kept 0.27 V against a VDSAT of 0.15 V before the common-mode
+swing. The diode and tail units are now twice as wide and the mirror devices
+low-threshold (w=12 l=4, still 1.0 mV of offset sigma). A wider pair (w=48)
+helped headroom further but raised THD of Vo2 at slow, code 32 from 3.6% to
+4.05%, so the pair stays at w=32.
+
+DDA2 phase margin after the DDA resize
+--------------------------------------
+
+The longer DDA mirror (w=16 l=1) and a fold sink ratio trimmed to lower the
+cascode branch current left DDA2 with 54 degrees at fast and 59 at tt
+(stability bench), against 60. The mirror pole and the fold pole both moved
+down. The mirror is back at l=0.35 with the original sink ratio, and the
+margin is 66.0 degrees at fast (stability bench, fast, all three codes). The
+cost is DDA1's offset (sigma 6.2 mV in the op run above, against 4.5 mV).
+
+Amplitude loop out of range at code 63
+--------------------------------------
+
+With the unit current raised for the range, code 63 at ff, 1.89 V, 85 C, res
+and cap high gave 1.645 MHz, lower than before the change (ends bench at that
+crossing). OTA2's fixed share of 0.5 I_B1 already met the oscillation
+condition there, so the amplitude loop had nothing left to take away and the
+amplitude grew until the OTAs compressed. OTA2 now gets 0.375 I_B1 and the
+steered part of its tail is 14 uA instead of 10 uA, which gave 1.84 MHz at the
+same crossing.
+
+Smaller output at code 63
+-------------------------
+
+The amplitude loop holds x, and x is the vector sum of Vo1 and Vo2, so where
+Vo1/Vo2 is about 2 (code 63 at slow) Vo2 falls to x/2.2. The wider range put
+Vo2 at 47 mV there (ends bench, slow), under the 50 mV of the row. The
+amplitude reference was raised from 41 to 54 mV above vref, which gives 55.7 mV
+at slow, codes 0 and 63 (ends bench), and raised THD of Vo2 at code 32 by about
+a third.
+
+DAC reference headroom
+----------------------
+
+The bias block's pfet that feeds the DAC reference kept 130 mV of headroom
+at slow and 70 mV on the worst of 5 seeds (osc bench headroom figures at
+slow), because the DAC's reference resistor dropped 0.6 V above the unit gate.
+The resistor is now shorter (l=44 instead of 80, about 0.33 V), and the
+headroom at slow is 356 mV (osc bench at slow, before the last range step).
+
+Envelope overshoot after the range repair
+-----------------------------------------
+
+The 14 uA steering tail and OTA2's smaller fixed share raised the amplitude
+loop's gain, and the agc bench read 16.7% overshoot at fast and 13.7% at tt,
+both at code 63, against 20%. The error transconductor's tail was cut from 0.5
+to about 0.33 uA (L = 3 instead of 2), which gave 8.8% at fast and 6.5% at tt
+(agc bench, copy of the tree with only that change).
+
+Trim search on transistors
+--------------------------
+
+The tester searches on FOUT with TM on, but a TM-on transient costs several
+TM-off ones because the divider's flip-flops need `trtol=1`. Until the
+model-guided search exists, the trim bench searches on Vo1 with TM off, which
+the testmode row allows, since it holds 16 x FOUT to Vo1 within 0.25%. A search
+run stops at 18 us and counts whole cycles from 15 us. Against the settled
+frequency this window reads 0.03% low at slow, code 32, and closer at tt and
+fast. On the first transistor version the new search picked the same codes as
+the TM-on one (18, 35 and 8).
+
+While the bench was reworked, one trim read code 32 at slow as 1.941 MHz in the
+search and 2.067 MHz in its final run, because the cells were edited during
+the run and each run reads the harness and its includes when it starts. The
+bench keeps their text and fails if it changed.
+
+The agc bench's reference step stays at 20 us. At slow, code 63 the envelope
+still falls about 0.3 mV/us at that time, and a step at 18 us cut the measured
+change from 2.65 to 1.79 mV. Its windows are 16 to 20 us before the step and 30
+to 34 us after it. The testmode bench runs TM off first and then stops the
+TM-on run 64 Vo1 periods after 2 us, from the TM-off frequency, and takes one
+FOUT period from the third rising edge. One period agreed with two within
+0.0001% at tt and slow.
+
+Drawing the DAC unit array
+--------------------------
+
+Magic in batch mode prints a Tcl error and still exits 0, so a broken layout
+script would have left an old GDS or none. `make layout` deletes the GDS before
+Magic runs and fails if none is written. KLayout drew Magic's port labels at
+their own size in the picture, where they overlapped, so the picture script
+sets a fixed text size.
+
+Bench and script details
+------------------------
+
+* In Tcl regular expressions the first quantifier sets the greediness of the
+  whole pattern, so a lazy `(.*?)endmodule` ran across modules of the kit's
+  cell stubs and lost conb_1's LO pin. The divider netlist script splits the
+  stub file at each `endmodule` instead.
+* In ngspice control scripts `$code.z1` reads a variable named `code.z1`, so
+  the stability bench writes `{$code}`.
+* A worst-of over a preset vector would keep a zero for a failed measure. The
+  stability bench takes the least of the named figures directly, so a failed
+  measure leaves no figure.
+* BSIM4 in ngspice reports a pfet's vds and vdsat as positive numbers, so the
+  headroom measures use node voltages and the magnitude of vdsat.
+
+Crossings
+---------
+
+Each block's shortest bench ran once at every crossing that the
+specification's ranges allow, outside CI, with `make crossings JOBS=8`
+(`scripts/crossings.tcl`, crossing list in `scripts/crossings.txt`) on the
+schematic with the extracted array and no mismatch. "rc low" and "rc high"
+are res and cap both low or both high. The other crossings keep res and cap
+with the process (high with ss, low with ff), at the corner's supply unless
+stated (ss 1.71 V, ff 1.89 V). Limits are those of the rows that the benches
+feed. A miss is marked.
+
+.. list-table::
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Figure
+     - ss -20 C 1.89 V
+     - ff 85 C 1.71 V
+     - ss 85 C
+     - ff -20 C
+     - ss -20 C rc low
+     - ss 85 C rc low
+     - ff -20 C rc high
+     - ff 85 C rc high
+     - tt rc low
+     - tt rc high
+   * - Code 0 (MHz), at most 1.80
+     - 1.065
+     - 1.550
+     - 1.054
+     - 1.605
+     - 1.452
+     - 1.475
+     - 1.145
+     - 1.126
+     - 1.538
+     - 1.098
+   * - Code 63 (MHz), at least 2.20
+     - 2.461
+     - 2.850
+     - 2.176 (miss)
+     - 3.453
+     - 3.383
+     - 3.073
+     - 2.452
+     - 2.107 (miss)
+     - 3.290
+     - 2.337
+   * - Smaller amplitude, codes 0 and 63 (mV)
+     - 58.7
+     - 65.1
+     - 59.7
+     - 66.8
+     - 62.4
+     - 66.9
+     - 59.7
+     - 62.2
+     - 66.8
+     - 59.7
+   * - Code 32 (MHz)
+     - 2.091
+     - 2.637
+     - 1.903
+     - 2.954
+     - 2.880
+     - 2.675
+     - 2.098
+     - 1.914
+     - 2.823
+     - 2.007
+   * - Phase error, code 32 (deg)
+     - -0.58
+     - -1.980
+     - -0.833
+     - -0.605
+     - -0.61
+     - -0.714
+     - -0.668
+     - -1.500
+     - -0.631
+     - -0.709
+   * - THD Vo1, code 32 (%)
+     - 1.059
+     - 1.385
+     - 0.563
+     - 0.755
+     - 1.034
+     - 0.584
+     - 0.779
+     - 0.815
+     - 0.634
+     - 0.648
+   * - THD Vo2, code 32 (%)
+     - 3.162
+     - 2.112
+     - 1.864
+     - 2.470
+     - 3.008
+     - 1.829
+     - 2.510
+     - 2.281
+     - 2.110
+     - 2.156
+   * - Vo1/Vo2, code 32
+     - 1.658
+     - 1.426
+     - 1.620
+     - 1.466
+     - 1.435
+     - 1.432
+     - 1.663
+     - 1.639
+     - 1.444
+     - 1.636
+   * - Least headroom, code 32 (mV)
+     - 246
+     - 330
+     - 226
+     - 377
+     - 141
+     - 238
+     - 377
+     - 391
+     - 302
+     - 303
+   * - Margin OTA1 (deg)
+     - 84.9
+     - 83.4
+     - 84.5
+     - 83.6
+     - 83.7
+     - 83.0
+     - 84.9
+     - 84.7
+     - 83.3
+     - 84.7
+   * - Margin DDA1 (deg)
+     - 81.7
+     - 74.0
+     - 78.4
+     - 78.3
+     - 80.3
+     - 76.9
+     - 79.6
+     - 76.0
+     - 77.8
+     - 79.2
+   * - Margin DDA2 (deg)
+     - 74.0
+     - 65.9
+     - 69.6
+     - 70.8
+     - 73.9
+     - 69.6
+     - 70.8
+     - 66.0
+     - 70.4
+     - 70.4
+   * - DAC non-monotonic steps
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - DAC code 63 (uA)
+     - 33.2
+     - 33.3
+     - 33.1
+     - 33.4
+     - 33.0
+     - 33.1
+     - 33.3
+     - 33.4
+     - 33.2
+     - 33.2
+   * - Comparator hysteresis (mV)
+     - 13.0
+     - 5.940
+     - 11.0
+     - 9.200
+     - 13.3
+     - 11.0
+     - 9.200
+     - 6.200
+     - 10.3
+     - 10.3
+   * - Comparator delay, 60 mV (ns)
+     - 42.0
+     - 35.5
+     - 43.8
+     - 36.4
+     - 43.3
+     - 43.8
+     - 36.4
+     - 35.6
+     - 40.0
+     - 40.0
+   * - Supply, code 32 (uA)
+     - 363
+     - 400
+     - 369
+     - 392
+     - 366
+     - 388
+     - 372
+     - 393
+     - 390
+     - 370
+
+Every bench ran at every crossing and none failed. Code 63 misses 2.20 MHz at
+ss and at ff with res and cap high, both hot (2.176 and 2.107 MHz), where the
+first version gave 2.151 and 2.175 MHz. The range repair moved the top up at
+every other crossing, and both misses still reach 2.00 MHz. A binary DAC can't
+cover these crossings with steps under 2.4% at the bottom: frequency spans a
+factor of about 1.7 between ff, -20 C, rc low and ff, 85 C, rc high at the
+same code, and about 1.57 is the most that 63 binary steps can span with
+2.4% steps at a pick near code 5. Both misses are listed.
+
+The trim bench is not a block's shortest bench, but it ran at the four
+crossings where the trim lands lowest, because the steps are largest there:
+
+.. list-table::
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Crossing
+     - Code
+     - f (MHz)
+     - Step to the next code
+     - THD Vo2 (%)
+     - Phase error (deg)
+   * - ff -20 C
+     - 5
+     - 2.011
+     - 3.1%
+     - 5.09 (miss)
+     - 0.49
+   * - tt rc low
+     - 6
+     - 1.979
+     - 2.8%
+     - 4.20 (miss)
+     - 0.39
+   * - ss -20 C rc low
+     - 7
+     - 1.999
+     - 3.2%
+     - 5.53 (miss)
+     - 0.46
+   * - ff 85 C 1.71 V
+     - 7
+     - 1.981
+     - 2.45%
+     - 2.96
+     - 0.04
+
+The trimmed frequency meets 1.5% at each, but the steps pass the plan's 2.4%
+and THD of Vo2 misses 4% wherever res and cap are low. The amplitude loop
+holds x, and where Vo1/Vo2 is near 1 Vo2 takes most of x, so OTA2's input
+swings about 190 mV. Holding Vo2 (OTA2's input) instead of x would keep OTA2's
+swing the same at every corner and still give the smaller output 55 mV at
+code 0, but a detector on VO2 loads DDA2 (it cost 2.2 degrees in the first
+version), so that change waits for its own review. Both items are listed.
+Command: `signoff sim build/crossings.toml trim --corner NAME --samples 0`.
+
+Mismatch at slow, fast and the trimmed code
+-------------------------------------------
+
+The 5 fixed seeds of the osc bench ran once outside CI at slow and fast
+(`signoff sim signoff/siaquad.toml osc --corner slow`, and fast), and at tt at
+code 15, where the trim lands at tt (the same bench with `.param code=15`, in
+a scratch configuration). Schematic with the extracted array.
+
+.. list-table::
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Case
+     - THD Vo1 (%)
+     - THD Vo2 (%)
+     - Phase error (deg)
+     - Least headroom (mV)
+   * - tt, code 32 (rows thd_vo1_mismatch, thd_vo2_mismatch)
+     - see the results table
+     - see the results table
+     - see the results table
+     -
+   * - tt, code 15
+     - 1.07 to 1.21
+     - 2.85 to 3.52
+     - -0.14 to 0.00
+     - 364 to 384
+   * - slow, code 32
+     - 1.22 to 1.70
+     - 3.10 to 4.12 (miss)
+     - -0.66 to -0.42
+     - 119 to 144
+   * - fast, code 32
+     - 0.68 to 1.06
+     - 2.13 to 2.95
+     - -1.28 to -1.08
+     - 460 to 481
+
+One seed at slow misses 4% on Vo2. It is listed.

@@ -87,3 +87,70 @@ open is on the pending list.
        overshoot as a share of the resulting envelope change, at codes 0, 32
        and 63.
      - row stability_amplitude_loop (agc bench)
+
+Review of the first transistor version
+--------------------------------------
+
+The first landed version was read and rerun before the corners were closed:
+its netlists, the osc bench's records with and without mismatch, the ends and
+osc benches at six crossings and a whole CI run. These findings came out of
+it. None of them eased a limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - Under mismatch (osc bench, tt, sample 1) OTA2's input sat 73 mV off
+       balance and THD of Vo2 reached 9.1% (3.5 to 9.1% over 5 samples).
+       OTA1's offset appears twice at OTA2's input through the all-pass.
+     - serious
+     - The offsets were cut at their source. The OTA stage has one nfet
+       mirror instead of three low-threshold mirrors, with a larger pair,
+       and DDA1's pairs and fold sinks were resized. A slow loop that trims
+       DDA1's output DC was not built. Over 30 samples the operating point
+       still misses the plan's 20 mV at 3 sigma (design notes).
+     - own rows thd_vo1_mismatch and thd_vo2_mismatch (osc bench, 5 samples
+       at tt); the same samples at slow, fast and the tt trimmed code in the
+       design notes
+   * - Code 63 gave 2.151 MHz at ss, 1.71 V, 85 C and 2.175 MHz at ff, 1.89 V,
+       85 C, both with res and cap high, against 2.20 MHz.
+     - serious
+     - The DAC base is 7 units and the unit 0.47 uA instead of 10 units of
+       0.36 uA, OTA2 takes 0.375 I_B1 with a 14 uA steered part, and the
+       amplitude reference was raised to keep the smaller output at code 63.
+       With steps under 2.4% at every pick, a binary DAC can't cover the
+       passives-against-temperature crossings, which stay listed with their
+       figures.
+     - crossing table in the design notes; listed as crossings on the
+       pending list
+   * - The stability bench sank fixed ideal currents at code 32 only, while
+       OTA1's loop moves most with the code.
+     - minor
+     - The bench builds one oscillator, bias block and DAC for each of codes
+       0, 32 and 63, with x split to open the loop, and prints the worst of
+       the three for each loop.
+     - rows stability_apf_ota, stability_apf_dda, stability_output_dda
+   * - The DAC reference pfet's headroom was never shown at slow (0.44 V of
+       VDS at tt).
+     - minor
+     - The osc bench prints the headroom (VDS less VDSAT) of that pfet and of
+       every OTA and DDA tail. It was 130 mV at slow, so the DAC's reference
+       resistor was shortened.
+     - osc bench figures headroom_*_mv at every corner
+   * - CI took 3073 s on a loaded machine and failed on time-outs: eight
+       sequential TM-on trim runs a corner need about 50 minutes.
+     - serious
+     - The transistor search runs TM-off on Vo1's frequency in 18 us runs,
+       which the testmode row allows, and the testmode and agc benches were
+       shortened.
+     - CI wall time in the design notes
+   * - The divider's netlist script named an unconnected cell pin open_*
+       without telling an input from an output.
+     - minor
+     - Pin directions come from the kit's cell stubs, and an open input stops
+       the build.
+     - tests/divider_spice.test

@@ -9,6 +9,7 @@ if {[llength $argv] != 2} {
 lassign $argv verilog_path spice_path
 
 set cell_library $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+set cell_verilog $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd__blackbox.v
 set supplies {VPWR VDD VPB VDD VGND VSS VNB VSS}
 set top_ports {clk CLK tm TM fout FOUT}
 
@@ -131,6 +132,51 @@ while {[gets $file line] >= 0} {
 }
 close $file
 
+# pin directions of each cell in the kit
+set file [open $cell_verilog]
+set stubs [read $file]
+close $file
+regsub -all {/\*.*?\*/} $stubs {} stubs
+regsub -all {//[^\n]*} $stubs {} stubs
+array set direction {}
+foreach body [split [string map {endmodule \x01} $stubs] \x01] {
+    if {![regexp {\mmodule\s+(sky130_fd_sc_hd__\w+)} $body - cell]} continue
+    foreach {- kind names} [regexp -all -inline {\m(input|output|inout)\s+([^;]+);} $body] {
+        foreach pin [split $names ", \t\n"] {
+            if {$pin ne ""} {
+                set direction($cell,$pin) $kind
+            }
+        }
+    }
+}
+
+# Every pin that the netlist names must exist, and every input must be driven.
+# An unconnected output stays open.
+set open_inputs {}
+foreach instance $instances {
+    lassign $instance type name pins
+    if {![info exists order($type)]} {
+        fail "$type is not in $cell_library"
+    }
+    foreach pin [dict keys $pins] {
+        if {$pin ni $order($type)} {
+            fail "pin $pin of cell $name ($type) is not a port of $type"
+        }
+    }
+    foreach port $order($type) {
+        if {[dict exists $supplies $port] || [dict exists $pins $port]} continue
+        if {![info exists direction($type,$port)]} {
+            fail "no direction for pin $port of $type in $cell_verilog"
+        }
+        if {$direction($type,$port) ne "output"} {
+            lappend open_inputs "$direction($type,$port) $port of cell $name ($type)"
+        }
+    }
+}
+if {[llength $open_inputs] > 0} {
+    fail "unconnected [join $open_inputs {, }]"
+}
+
 # subcircuit
 proc spice_name {net} {
     global top_ports
@@ -148,9 +194,6 @@ lappend lines ""
 lappend lines ".subckt fout_divider VDD VSS CLK TM FOUT"
 foreach instance $instances {
     lassign $instance type name pins
-    if {![info exists order($type)]} {
-        fail "$type is not in $cell_library"
-    }
     set nodes {}
     foreach port $order($type) {
         if {[dict exists $supplies $port]} {

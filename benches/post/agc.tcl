@@ -2,9 +2,10 @@
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. .. scripts]
 package require wave
 
+# windows: 4 us before the step, and 10 to 14 us after it
 set step_time 20e-6
-set before {15e-6 20e-6}
-set after {35e-6 40e-6}
+set before {16e-6 20e-6}
+set after {30e-6 34e-6}
 
 proc mean {values} {
     return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
@@ -42,6 +43,9 @@ if {[catch {
     foreach code {0 32 63} {
         set data [wave::read_table [file join $env(SIGNOFF_DIR) agc_code$code.txt]]
         set times [wave::column $data time]
+        if {[lindex $times end] < 0.999 * [lindex $after 1]} {
+            error "code $code: the record ends at [lindex $times end] s, before the window after the step"
+        }
         set vo2 [wave::column $data v(vo2)]
         set reference {}
         foreach high [wave::column $data v(xdut.vrefa)] low [wave::column $data v(xdut.vdc)] {

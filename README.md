@@ -8,7 +8,9 @@ with C1, cascaded with a lossy integrator on VDDDA2 with R and C2. A 6-bit
 current-steering DAC trims gm1 on the production tester, an amplitude loop in
 the bias block holds the output level, and in test mode a comparator and a
 divide-by-16 counter bring the frequency out on FOUT. Every block is
-transistors on the PDK's devices. Nothing is drawn yet.
+transistors on the PDK's devices. The DAC unit array is drawn in Magic from
+the PDK's device generators, and its extracted netlist (capacitance only)
+stands in for its schematic in every oscillator bench.
 
 ```
         D[5:0] --> DAC --> I_B1 -------------+      0.5 I_B1 + amplitude loop
@@ -77,9 +79,12 @@ configuration in signoff/):
     make check
 
 The second command is the project's test command, and `.ci/run` runs it.
-It needs ngspice, Yosys, tclsh with tcllib, the SKY130 PDK under `PDK_ROOT`
-(default `/opt/pdk`) and the sign-off command `signoff`, which judges every
-row of the specification. The last line that `signoff run` prints is the
+It needs ngspice, Yosys, Magic, Netgen, KLayout, tclsh with tcllib, the SKY130
+PDK under `PDK_ROOT` (default `/opt/pdk`) and the sign-off command `signoff`,
+which judges every row of the specification. `make layout` draws the DAC unit
+array into build/layout/, and `make crossings JOBS=8` runs the block benches
+at the crossings of the specification's ranges, outside CI, into
+build/crossings.rst. The last line that `signoff run` prints is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 miss is on the pending list in signoff/pending.
 
@@ -92,9 +97,11 @@ miss is on the pending list in signoff/pending.
 | rtl/ | the FOUT divider in SystemVerilog |
 | scripts/ | divider synthesis and netlist scripts, the `wave` Tcl package |
 | benches/ | ngspice decks, their Tcl post-processing and the trim search |
-| tests/ | tcltest cases of the `wave` package, and the planted fault |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and design notes |
+| layout/dac_array.tcl | Magic script that draws the DAC unit array |
+| scripts/crossings.tcl | crossing runs outside CI, with their list in scripts/crossings.txt |
+| tests/ | tcltest cases of the `wave` package and the divider netlist script, and the planted faults |
+| signoff/ | sign-off configurations (siaquad.toml, dac_array.toml), the locked limits and the pending list |
+| doc/ | design review, design notes, and the picture of the drawn array with its script |
 
 ## Pins
 
