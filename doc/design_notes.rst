@@ -161,8 +161,8 @@ no oscillator can do. It now reads the end of the first cycle from which on
 every cycle of both outputs holds 90%: 1.58 us at tt, code 32 (osc bench
 record, measured with benches/post/measure.tcl).
 
-Run time
---------
+Run time of the first version
+-----------------------------
 
 A TM-off transient of the whole circuit (31 us at a 2 ns step) takes about
 50 s on one thread. With TM on, the divider needs `trtol=1`, and a 34 us run
@@ -185,7 +185,7 @@ OTA offsets doubled at OTA2's input
 
 Under mismatch THD of Vo2 reached 9.1% (osc bench, tt, sample 1). An op run
 over 30 seeds at tt put sigma at 17.3 mV on OTA1's offset (z1 - x), 6.6 mV on
-DDA1's and 37.6 mV on OTA2's input (x - ap), and THD of Vo2 followed |x - vdc|
+DDA1's and 37.6 mV on OTA2's input (x - ap), and THD of Vo2 followed the size of x - vdc
 from sample to sample. The kit's matching constants explain it. The OTA had
 three mirrors in its signal path, two of low-threshold nfets (w=4 l=0.5) and one
 of low-threshold pfets (w=8 l=0.35), and pfet_01v8_lvt has the worst constant
@@ -197,9 +197,11 @@ The OTA stage is now a pfet pair (w=32 l=2) with one nfet mirror (w=12 l=4) in a
 wide-swing cascode, and the VN side of the pair drives Z itself. The DDA pairs
 are twice as long, the fold sinks are standard-threshold devices at a 0.2 V
 overdrive, and the DDA cascode bias was raised so that the sinks saturate. In
-the same op run OTA1's sigma is 1.8 mV and OTA2's input 7.7 mV (mean -5.7 mV,
-worst sample -31.8 mV), against the plan's 20 mV at 3 sigma, which these 30
-seeds miss by about 9 mV. The larger DDA mirror that brought DDA1 to 4.5 mV
+an op run of the final circuit over the same 30 seeds OTA1's sigma is 2.2 mV,
+DDA1's 6.2 mV and OTA2's input 8.0 mV (mean -6.2 mV, worst sample -33.3 mV).
+The plan asks 20 mV at 3 sigma with the mean, and these seeds give about 30 mV,
+so the budget is missed, while the five samples of the mismatch rows lie within
+2.9 mV. The larger DDA mirror that brought DDA1 to 4.5 mV
 was taken back out because it cost DDA2 its phase margin (below). Dropping
 two of the three mirrors also saved about 75 uA (idd bench at tt, 330 uA
 before the range repair added current back).
@@ -228,7 +230,7 @@ Once the range repair raised I_B1 at code 63 to 33 uA, Vo1's THD at fast, code
 0.39 V of VDS above a standard-threshold mirror diode at 0.87 V, and at slow
 the tail pfet kept 0.27 V against a VDSAT of 0.15 V before the common-mode
 swing. The diode and tail units are now twice as wide and the mirror devices
-low-threshold (w=12 l=4, still 1.0 mV of offset sigma). A wider pair (w=48)
+low-threshold (w=12 l=4), which the op run above includes. A wider pair (w=48)
 helped headroom further but raised THD of Vo2 at slow, code 32 from 3.6% to
 4.05%, so the pair stays at w=32.
 
@@ -270,7 +272,9 @@ The bias block's pfet that feeds the DAC reference kept 130 mV of headroom
 at slow and 70 mV on the worst of 5 seeds (osc bench headroom figures at
 slow), because the DAC's reference resistor dropped 0.6 V above the unit gate.
 The resistor is now shorter (l=44 instead of 80, about 0.33 V), and the
-headroom at slow is 356 mV (osc bench at slow, before the last range step).
+headroom at slow is 348 mV. The least headroom at slow is now the OTA1 tail's,
+140 mV at code 32, and the DDA tails keep at least 294 mV (osc bench at slow in
+the CI run of a318dc0).
 
 Envelope overshoot after the range repair
 -----------------------------------------
@@ -640,3 +644,24 @@ a scratch configuration). Schematic with the extracted array.
      - 460 to 481
 
 One seed at slow misses 4% on Vo2. It is listed.
+
+Margins at the CI corners
+-------------------------
+
+In the CI run of a318dc0 every binding row is at least 10% inside its limit at
+tt, slow and fast but one. Code 63 at slow gives 2.403 MHz against 2.20, 9.2%
+inside. More current at code 63 raises Vo1/Vo2 there as well, and the smaller
+output at codes 0 and 63 at slow (55.7 mV against 50) would then lose its own
+margin, or the amplitude reference would have to rise and take THD of Vo2 at
+slow with it. DDA2's phase margin at fast, 66.1 degrees against 60, is 10.1%
+inside.
+
+CI run time
+-----------
+
+The clean-clone run of `.ci/run` on a318dc0, with an empty HOME on 8 cores,
+took 559 s: 480 s for the rows of signoff/siaquad.toml, 55 s for its fault and
+about 20 s for signoff/dac_array.toml. The longest benches were the trim (289
+to 311 s a corner, against its 40-minute time-out), testmode (189 to 210 s,
+against 30 minutes) and agc (170 to 187 s, against 30 minutes). Before the
+search ran TM-off, green runs took 1706 to 2054 s.

@@ -28,44 +28,57 @@ trim only holds the frequency.
 
 ## Results
 
-The figures below come from one run of `.ci/run` (`signoff run
-signoff/siaquad.toml`, verdict SIGNOFF OPEN) on the schematic: every block as
-transistors, the divider as synthesised PDK cells, no layout. The trimmed rows
-are at the code that the transistor search picked at that corner (18 at tt,
-35 at slow, 8 at fast).
+The figures below come from one clean-clone run of `.ci/run` on commit a318dc0
+(`signoff run signoff/siaquad.toml`, verdict SIGNOFF OPEN, and `signoff run
+signoff/dac_array.toml`, verdict SIGNOFF PASS). Every oscillator figure comes
+from the schematic with the extracted DAC unit array: the VDDDAs, the bias
+block and the comparator as transistors, the divider as synthesised PDK cells,
+and the drawn array extracted with its capacitances. The trimmed rows are at
+the code that the trim bench picked at that corner (16 at tt, 29 at slow, 7 at
+fast).
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Frequency after trim (MHz) | 1.97 to 2.03 | 1.989 | 1.993 | 2.018 |
-| Quadrature phase error after trim (deg) | -3 to 3 | -1.04 | -0.94 | -1.19 |
-| THD of Vo1 after trim (%) | at most 4 | 1.00 | 1.08 | 1.55 |
-| THD of Vo2 after trim (%) | at most 4 | 2.58 | 2.55 | 3.58 |
-| Start-up to 90% of settled amplitude (us) | at most 15 | 1.81 | 1.76 | 1.85 |
-| Vo1/Vo2 amplitude ratio after trim (stretch) | 0.9 to 1.1 | 1.13 | 1.40 | 0.91 |
-| Drift from a 27 C trim (%, reported) | none | 0 | 2.40 | -2.39 |
-| Frequency at code 0 (MHz) | at most 1.80 | 1.297 | 1.031 | 1.605 |
-| Frequency at code 63 (MHz) | at least 2.20 | 2.733 | 2.308 | 3.151 |
-| Smaller amplitude at codes 0 and 63 (mV) | at least 50 | 61.3 | 56.4 | 69.5 |
-| Frequency at code 32, untrimmed (MHz) | reported | 2.294 | 1.946 | 2.686 |
-| Smaller amplitude at code 32 (mV) | at least 50 | 71.1 | 64.3 | 79.7 |
-| Quadrature phase error at code 32 (deg) | -3 to 3 | -1.23 | | |
-| Same, 5 mismatch seeds (deg) | -3 to 3 | -1.81 to -1.24 | | |
-| Supply current, code 32, TM off (uA) | at most 450 | 405.7 | | |
-| DAC DNL, 30 mismatch seeds (LSB) | -0.5 to 0.5 | -0.12 to 0.18 | | |
+| Frequency after trim (MHz) | 1.97 to 2.03 | 2.014 | 1.996 | 2.014 |
+| Quadrature phase error after trim (deg) | -3 to 3 | -0.18 | -0.56 | 0.20 |
+| THD of Vo1 after trim (%) | at most 4 | 1.05 | 1.13 | 1.36 |
+| THD of Vo2 after trim (%) | at most 4 | 2.85 | 3.19 | 3.25 |
+| Start-up to 90% of settled amplitude (us) | at most 15 | 1.85 | 1.81 | 1.96 |
+| Vo1/Vo2 amplitude ratio after trim (stretch) | 0.9 to 1.1 | 1.29 | 1.58 | 1.03 |
+| Drift from a 27 C trim (%, reported) | none | 0 | 3.29 | -2.89 |
+| Frequency at code 0 (MHz) | at most 1.80 | 1.289 | 1.039 | 1.576 |
+| Frequency at code 63 (MHz) | at least 2.20 | 2.748 | 2.403 | 3.018 |
+| Smaller amplitude at codes 0 and 63 (mV) | at least 50 | 62.8 | 55.7 | 70.4 |
+| Frequency at code 32, untrimmed (MHz) | reported | 2.359 | 2.046 | 2.696 |
+| Smaller amplitude at code 32 (mV) | at least 50 | 74.5 | 66.5 | 84.4 |
+| Quadrature phase error at code 32 (deg) | -3 to 3 | -0.66 | | |
+| Same, 5 mismatch seeds (deg) | -3 to 3 | -0.67 to -0.52 | | |
+| THD of Vo1 at code 32, 5 mismatch seeds (%) | at most 4 | 0.64 to 0.84 | | |
+| THD of Vo2 at code 32, 5 mismatch seeds (%) | at most 4 | 1.97 to 2.83 | | |
+| Supply current, code 32, TM off (uA) | at most 450 | 378.2 | | |
+| DAC DNL, 30 mismatch seeds (LSB) | -0.5 to 0.5 | -0.10 to 0.15 | | |
 | DAC non-monotonic steps, 30 seeds | 0 | 0 | | |
-| Phase margin, OTA1 on the all-pass filter (deg) | at least 60 | 88.9 | 88.8 | 89.0 |
-| Phase margin, DDA1 (deg) | at least 60 | 72.2 | 76.0 | 68.8 |
-| Phase margin, DDA2 (deg) | at least 60 | 73.5 | 75.7 | 71.8 |
-| Envelope overshoot after a 10% reference step, worst of codes 0, 32, 63 (%) | at most 20 | 0.08 | 0.31 | 4.28 |
-| 16 x FOUT against Vo1 with TM off (%) | -0.25 to 0.25 | -0.003 | 0.007 | -0.006 |
+| Phase margin, OTA1 on the all-pass filter, worst of codes 0, 32, 63 (deg) | at least 60 | 84.1 | 85.0 | 83.2 |
+| Phase margin, DDA1, worst of codes 0, 32, 63 (deg) | at least 60 | 78.5 | 81.6 | 74.3 |
+| Phase margin, DDA2, worst of codes 0, 32, 63 (deg) | at least 60 | 70.4 | 73.9 | 66.1 |
+| Envelope overshoot after a 10% reference step, worst of codes 0, 32, 63 (%) | at most 20 | 6.52 | 0.23 | 8.80 |
+| 16 x FOUT against Vo1 with TM off (%) | -0.25 to 0.25 | -0.001 | 0.013 | -0.007 |
+| DNL with the drawn array alone, 30 seeds (LSB, dac_array.toml) | -0.5 to 0.5 | -0.10 to 0.15 | | |
+
+The drawn array has zero DRC errors in the KLayout deck and in Magic's full
+rules, and matches its schematic in LVS (73 devices and 9 ports). It takes
+6179 um². The planted layout fault (a B4 unit strapped to the B3 bus) is
+caught by LVS, and the swapped DDA2 inputs by the oscillates_tt row.
+
+![DAC unit array](doc/dac_array_layout.png)
 
 The start-up time is taken from the EN edge to the end of the first cycle from
 which on every cycle of both outputs swings at least 90% of its settled
-amplitude. The amplitude ratio is a stretch row: it is k = omega R C2, which
-the trim does not hold, and it misses at tt (1.13) and slow (1.40). The model,
-the divider's logic bench and its OpenROAD flow are not built yet, and those
-rows stand on the pending list together with the other parts that are not
-built (signoff/pending).
+amplitude. The amplitude ratio is a stretch row: it follows omega R C2, which
+the trim does not hold, and it misses at tt and slow. The model, the divider's
+logic bench and its OpenROAD flow are not built yet. Those rows stand on the
+pending list together with the other parts that are not built, and the
+crossing misses found outside CI (signoff/pending, and the design notes).
 
 ## Set-up
 
