@@ -43,7 +43,7 @@ XON Z VN ota_tail ota_tail sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 
 
 * nfet mirror, wide-swing cascode so that both mirror devices see the same drain voltage
 * A large gate for matching. Its pole (about 60 MHz) lags half the stage's
-* current, which cancels the lead that the pair's output conductance gives z1
+* current, which cancels the phase lead that the pair's output conductance gives z1
 * against C1. Low threshold keeps the diode under 0.8 V at fast with 33 uA on the
 * pin, where a standard device put the VP side of the pair into triode.
 XNPDC drain_p cascode_n nd_p VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

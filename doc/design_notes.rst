@@ -218,7 +218,7 @@ With Z on the pair's drain, the stage's output conductance (about 1 uS at
 code 32 went from -1.4 to -2.1 degrees (osc bench at tt, scratch configuration
 with only the OTA stage changed; phases of x, z1, ap and Vo2 taken from one
 record). A larger nfet mirror (w=12 l=4 instead of w=6 l=2) puts a pole near
-60 MHz under half the stage's current, and its lag cancels the lead: -0.77
+60 MHz under half the stage's current, and its lag cancels that phase lead: -0.77
 degrees at tt in the same set-up. A pfet cascode on the output had no room at
 fast, where the pair's tail sits only about 0.5 V above z1.
 
