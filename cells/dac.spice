@@ -1,4 +1,4 @@
-* 6-bit current-steering trim DAC with cascoded I_B1 and 0.5 x I_B1 sinks
+* 6-bit current-steering trim DAC with cascoded I_B1 and 0.375 x I_B1 sinks
 .subckt dac VDD VSS IREFD D0 D1 D2 D3 D4 D5 IOUT1 IOUT2 EN
 
 * Reference, 7.5 uA in from the bias block at tt. The pin is the cascode gate

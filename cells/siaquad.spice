@@ -45,7 +45,7 @@ xli VDD VSS x ap x VO1 vref VO2 VO2 ib2 idda2 EN vddda
 * on ap brings its phase margin over 60 degrees
 xcap ap VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* trim DAC: I_B1 to VDDDA1, 0.5 I_B1 to VDDDA2
+* trim DAC: I_B1 to VDDDA1, 0.375 I_B1 to VDDDA2
 xdac VDD VSS idac D0 D1 D2 D3 D4 D5 ib1 ib2 EN dac
 
 * bias and amplitude loop on x; IAGC adds to VDDDA2's tail

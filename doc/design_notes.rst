@@ -176,9 +176,12 @@ Corners, mismatch and the drawn array
 
 The entries below come from the work that closed the corners and mismatch and
 drew the DAC unit array. Unless stated, figures come from single `signoff sim`
-runs on the schematic with the extracted array, and "op" figures from a DC
-operating point of the whole oscillator (`op` with EN high), which is the
-point the loop oscillates around.
+runs on the schematic, some of them in scratch configurations under build/
+that differed from the tree only in the change described. Those made after
+the array was drawn, and every figure from a CI run, have the extracted array
+in place of its schematic. "op" figures come from a DC operating point of the
+whole oscillator (`op` with EN high), which is the point the loop oscillates
+around.
 
 OTA offsets doubled at OTA2's input
 -----------------------------------

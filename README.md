@@ -13,7 +13,7 @@ the PDK's device generators, and its extracted netlist (capacitance only)
 stands in for its schematic in every oscillator bench.
 
 ```
-        D[5:0] --> DAC --> I_B1 -------------+      0.5 I_B1 + amplitude loop
+        D[5:0] --> DAC --> I_B1 -------------+    0.375 I_B1 + amplitude loop
                                              v                  v
   x ----> VDDDA1 (all-pass) --> z1 = VO1 ---+---> VDDDA2 (lossy integrator) --> VO2 = x - z1 + vref
   ^          C1 on z1, ap = 2 z1 - x         |        z = x, R and C2 on x
