@@ -10,11 +10,20 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all build divider dac-array layout layout-png test signoff check osc bench crossings clean
+.PHONY: all build divider dac-array layout layout-png model test signoff check osc bench crossings clean \
+	logic flow phase-noise trim model-bench model-sweep model-spectrum model-range plots plot-waveforms plot-spectrum plot-frequency plot-dnl
 
 all: build
 
-build: divider dac-array layout
+build: divider dac-array layout model
+
+# Verilog-A model, compiled for ngspice
+MODEL_OSDI := build/model/siaquad.osdi
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): models/siaquad.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 # divider: synthesis and its netlist of kit cells
 divider: $(DIVIDER_SPICE)
@@ -70,6 +79,71 @@ CROSSINGS ?= all
 BENCHES ?= ends,osc,stability,dac,comparator,idd
 crossings: build
 	tclsh scripts/crossings.tcl -jobs $(JOBS) -crossings $(CROSSINGS) -benches $(BENCHES)
+
+# divider benches by hand
+logic:
+	@mkdir -p build/logic
+	SIGNOFF_DIR=build/logic tclsh benches/logic.tcl
+
+flow:
+	@mkdir -p build/flow
+	SIGNOFF_DIR=build/flow tclsh benches/flow.tcl
+
+# phase-noise estimate of the opened loop at one corner: make phase-noise CORNER=slow
+phase-noise: build
+	signoff sim signoff/siaquad.toml phase_noise --corner $(CORNER)
+
+# production trim and the model's check at one corner: make trim CORNER=slow
+trim: build
+	signoff sim signoff/siaquad.toml trim --corner $(CORNER)
+
+model-bench: build
+	signoff sim signoff/siaquad.toml model --corner $(CORNER)
+
+# the model over all 64 codes at the CI corners, and a long record for the spectrum,
+# into build/model (outside CI)
+MODEL_RUNS := build/model/model_runs.toml
+$(MODEL_RUNS): signoff/siaquad.toml scripts/model_config.tcl
+	tclsh scripts/model_config.tcl
+
+model-sweep: build $(MODEL_RUNS)
+	for corner in tt slow fast; do signoff sim $(MODEL_RUNS) sweep --corner $$corner || exit 1; done
+
+model-spectrum: build $(MODEL_RUNS)
+	signoff sim $(MODEL_RUNS) spectrum --corner $(CORNER)
+
+# the model's frequencies at codes 0 and 63 against the range rows; fails outside them
+model-range: build $(MODEL_RUNS)
+	signoff sim $(MODEL_RUNS) range --corner $(CORNER)
+
+# datasheet plots from recorded runs; each label names the source and the run
+PLOTS := tclsh doc/plots/plots.tcl
+PLOTS_DIR ?= doc
+OSC_RECORD ?= build/signoff/siaquad.sim.osc/spec/osc/tt/osc.txt
+OSC_LABEL ?= osc bench at tt, code 32, schematic with extracted DAC array
+SPECTRUM_RECORD ?= build/model/spectrum_tt.txt
+SPECTRUM_LABEL ?= model at tt, trimmed code
+SWEEP_TT ?= build/model/sweep_tt.txt
+SWEEP_SLOW ?= build/model/sweep_slow.txt
+SWEEP_FAST ?= build/model/sweep_fast.txt
+SWEEP_LABEL ?= model code sweep at tt, slow and fast
+DAC_TABLES ?= $(wildcard build/signoff/dac_array.sim.dac/spec/dac/tt*/dac_i1.txt)
+DAC_LABEL ?= dac bench at tt, mismatch samples, extracted DAC array
+
+plots: plot-waveforms plot-spectrum plot-frequency plot-dnl
+
+plot-waveforms:
+	$(PLOTS) waveforms -input $(OSC_RECORD) -label "$(OSC_LABEL)" -output $(PLOTS_DIR)/waveforms.png
+
+plot-spectrum:
+	$(PLOTS) spectrum -input $(SPECTRUM_RECORD) -label "$(SPECTRUM_LABEL)" -output $(PLOTS_DIR)/spectrum.png
+
+plot-frequency:
+	$(PLOTS) frequency -tt $(SWEEP_TT) -slow $(SWEEP_SLOW) -fast $(SWEEP_FAST) \
+		-label "$(SWEEP_LABEL)" -output $(PLOTS_DIR)/frequency_code.png
+
+plot-dnl:
+	$(PLOTS) dnl -input "$(DAC_TABLES)" -label "$(DAC_LABEL)" -output $(PLOTS_DIR)/dac_dnl.png
 
 clean:
 	rm -rf build

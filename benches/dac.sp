@@ -64,6 +64,7 @@ while code < 64
   destroy $point
   let code = code + 1
 end
+wrdata dac_i1.txt i1*1e6 vs vector(64)
 
 * Linearity on IOUT1
 let lsb = (i1[63] - i1[0]) / 63

@@ -668,3 +668,137 @@ about 20 s for signoff/dac_array.toml. The longest benches were the trim (289
 to 311 s a corner, against its 40-minute time-out), testmode (189 to 210 s,
 against 30 minutes) and agc (170 to 187 s, against 30 minutes). Before the
 search ran TM-off, green runs took 1706 to 2054 s.
+
+The model and the model-guided trim
+-----------------------------------
+
+The entries below come from the work that built the Verilog-A model
+(models/siaquad.va), its bench (benches/model.tcl) and the production trim on
+it (benches/trim.tcl). Transistor figures are from the schematic with the
+extracted DAC array. Every model figure names the model runs that made it.
+
+Model agreement, first three versions
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model takes every coefficient from block runs at the corner
+(scripts/model/model.tcl): the top level without its VDDDAs for R, C1, C2,
+the DAC at every code and the comparator's load, each VDDDA in its own loop
+connection at six OTA currents for its gm, lag, compression and pin loads, and
+the bias block driven with a sine on x for the amplitude loop's set point.
+The bare frequency (10) of the paper, with the measured gm1 and loads, is
+about 10% above the transistors. Its parts were added one at a time, each
+checked with `signoff sim signoff/siaquad.toml model --corner tt` (model
+error at codes 0, 32 and 63 against transistor runs of the same netlist):
+
+1. OTA gm, lag and pin loads as quadratic laws in ln(I), tanh compression fitted
+   at 120 mV, DDA paths as gains with one pole each, a mean-square envelope with
+   a pure integrator: +4.48, +1.40 and +1.91%. The block decks had floating
+   nodes on ap and VO2 (held by sources since), so their operating points fell
+   back to transient ones and the DAC read non-monotonic codes.
+2. With the decks fixed and DDA1 as its two pairs of equal range into its
+   output node (the pair on x behind the fold's mirror): +2.73, +1.05 and
+   +1.70%. A block run of DDA1 alone with the loop's swings (x at 138 mV, z1 at
+   117.5 mV, 31.6 degrees behind) showed 0.57 degrees more lag than with small
+   swings, and the two-pair model gives 0.56.
+3. With cubic laws (the quadratic ones left up to 6% on the lags and 0.4% on
+   gm), the amplitude set point measured at 1.25 and 2.75 MHz as a + k / f (the
+   detector droops between peaks, so x settles at 152 mV at code 0 against
+   137 mV at code 32), the current that x and z1 drive into ap through OTA2's
+   gates, and a code^2 term in the DAC: +1.29, +0.11 and +0.09% at tt, +1.98,
+   +0.24 and +0.09% at slow, +0.55, +0.61 and +2.35% at fast. The gate coupling
+   onto ap was the largest single part: the waveforms of the whole circuit
+   showed the model's ap 1 degree behind the transistors' before it went in.
+
+Model agreement, fourth version
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At slow, code 0, OTA2 swings about 220 mV at 5 uA. Its block run with the
+loop's swings showed 0.37 degrees more lag and 1.4% more compression than with
+small swings, where the model had neither. Each OTA now splits its tail into
+two halves, one of which passes a mirror whose pole follows its own current,
+and the compression is fitted to the sweep's fundamental at the loop's swing
+(100 mV for OTA1 and DDA1's pairs, 200 mV for OTA2) instead of at one point.
+OTA2's input load on ap follows OTA2's current. The model bench then read
+(`signoff sim signoff/siaquad.toml model --corner NAME`):
+
+.. list-table::
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Corner
+     - Code 0 (%)
+     - Code 32 (%)
+     - Code 63 (%)
+   * - tt
+     - -0.02
+     - -0.25
+     - -0.11
+   * - slow
+     - +0.48
+     - -0.08
+     - -0.08
+   * - fast
+     - -0.62
+     - +0.23
+     - +2.13 (miss)
+
+At fast, code 63 (3.02 MHz, 85 C) the model is 2.13% fast. The waveforms of
+both show OTA1 and C1 within 0.3% of each other (from Vo1 against x), DDA1
+0.24 degrees short of the transistors' lag, and the transistors with 2.5% second
+harmonic on Vo1 and x 34 mV under its open-loop level, against 0.9% and 22 mV
+in the model. Characterising the blocks at 2.5 MHz instead of 2.0 MHz gave
+2.21%, so the lags are linear in frequency and the rest is the transistors'
+even-order distortion at that corner, which the model's odd compression does
+not carry. The row stays on the pending list at fast.
+
+Production trim on the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The trim bench characterises the blocks at the corner (and at 27 C away from
+27 C, side by side), makes the 6-bit search on the model's Vo1, and runs the
+transistors TM-off at the model's pick. Their ratio is the model's error there.
+Every code whose model frequency, corrected by that error, lies within the
+error plus half the largest model step near the pick of 2.00 MHz then runs on
+transistors, and the nearest measured code is kept. The corner's candidates
+run to 31 us, so the one kept gives the trimmed rows without another run.
+Drift from a 27 C trim takes the same path at 27 C and one corner run at the
+27 C code, unless that code has run already. Runs by hand with
+`signoff sim signoff/siaquad.toml trim --corner NAME --out build/signoff/trim_NAME`:
+
+.. list-table::
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Corner
+     - Model pick
+     - Model error at the pick (%)
+     - Transistor runs
+     - Code kept
+     - Frequency (MHz)
+     - Wall time (s)
+   * - tt
+     - 14
+     - -0.80
+     - 3
+     - 15
+     - 1.986
+     - 240
+   * - slow (and 27 C)
+     - 29 (33)
+     - +0.14 (+0.08)
+     - 4
+     - 29 (33)
+     - 1.9965
+     - 300
+   * - fast (and 27 C)
+     - 6 (5)
+     - +0.44 (+0.53)
+     - 4
+     - 7 (6)
+     - 2.0143
+     - 274
+
+The tt run above was made with the third model version, the other two with the
+fourth. The search on transistors alone made 7, 14 and 13 runs. At tt the
+kept code 15 reads 1.986 MHz against 2.014 MHz at code 16, so the two are 0.70%
+and 0.72% from the target.

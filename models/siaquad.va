@@ -1,0 +1,227 @@
+// Siaquad behavioural model. OTA1 on C1 (VO1 = z1) and DDA1 (ap = 2 z1 - x) make
+// the all-pass filter, OTA2 on C2 and R (node x) the lossy integrator, and
+// VO2 = x - z1 + vref. With G = 1/R the loop's characteristic equation is
+//     s^2 C1 C2 + s (gm1 C2 + G C1 - 2 gm2 C1) + G gm1 = 0
+// so the amplitude loop holds gm2 at (gm1 C2 / C1 + G) / 2, and omega0^2 = gm1 / (R C1 C2).
+// Each term below is a part of that equation, with the lags, compression and pin
+// loads measured on the blocks at one corner. The model is continuous-time only, so
+// FOUT is held low and the tester's period is taken as 16 periods of VO1.
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+// a coefficient that follows the log of a bias current (cubic in u)
+`define LAW(c0, c1, c2, c3, u) ((c0) + (u) * ((c1) + (u) * ((c2) + (u) * (c3))))
+
+// a logic pin as a smooth level between 0 and 1
+`define LEVEL(pin) (0.5 * (1.0 + tanh((V(pin, vss) - 0.5 * V(vdd, vss)) / logic_width)))
+
+module siaquad(vdd, vss, iref, en, tm, d0, d1, d2, d3, d4, d5, vo1, vo2, fout);
+    inout vdd, vss, iref, en, tm, d0, d1, d2, d3, d4, d5, vo1, vo2, fout;
+    electrical vdd, vss, iref, en, tm, d0, d1, d2, d3, d4, d5, vo1, vo2, fout;
+    electrical x, ap, ota1, ota2, pair1, out_x, out_z, level, square, slope, envelope_node, agc;
+
+    // R with its DC level, C1 and C2 with wire, clamp and coupling loads
+    parameter real r = 12.4e3 from (0:inf);
+    parameter real vdc_ratio = 0.333 from (0:1);
+    parameter real c1 = 6.4e-12 from (0:inf);
+    parameter real c2 = 6.4e-12 from (0:inf);
+    parameter real c12 = 0.0;
+    parameter real g1 = 0.0;
+    parameter real g2 = 0.0;
+
+    // comparator on z1: extra input capacitance with TM high
+    parameter real c_tm = 0.0;
+
+    // trim DAC: base and bit currents of I_B1, and I_B2 against I_B1
+    parameter real dac_base = 3.4e-6;
+    parameter real dac_bit0 = 0.47e-6;
+    parameter real dac_bit1 = 0.94e-6;
+    parameter real dac_bit2 = 1.88e-6;
+    parameter real dac_bit3 = 3.76e-6;
+    parameter real dac_bit4 = 7.52e-6;
+    parameter real dac_bit5 = 15.0e-6;
+    parameter real dac_square = 0.0;
+    parameter real dac2_ratio = 0.375;
+    parameter real dac2_base = 0.0;
+
+    // operating levels the block coefficients were taken at
+    parameter real x0 = 0.6;
+    parameter real z0 = 0.6;
+    parameter real ap0 = 0.6;
+    parameter real vo20 = 0.6;
+
+    // OTA1 on the all-pass filter: gm, linear range and lag against its current
+    parameter real gm1_c0 = -8.8, gm1_c1 = 0.7, gm1_c2 = 0.0, gm1_c3 = 0.0;
+    parameter real vl1_c0 = 0.28, vl1_c1 = 0.0, vl1_c2 = 0.0, vl1_c3 = 0.0;
+    parameter real tau1_c0 = 0.0, tau1_c1 = 0.0, tau1_c2 = 0.0, tau1_c3 = 0.0;
+    parameter real voff1 = 0.0;
+    // z1 pins of VDDDA1 after OTA1's own gm, and its x pins
+    parameter real g1zz_c0 = 0.0, g1zz_c1 = 0.0, g1zz_c2 = 0.0, g1zz_c3 = 0.0;
+    parameter real c1zz_c0 = 0.0, c1zz_c1 = 0.0, c1zz_c2 = 0.0, c1zz_c3 = 0.0;
+    parameter real g1xx_c0 = 0.0, g1xx_c1 = 0.0, g1xx_c2 = 0.0, g1xx_c3 = 0.0;
+    parameter real c1xx_c0 = 0.0, c1xx_c1 = 0.0, c1xx_c2 = 0.0, c1xx_c3 = 0.0;
+    parameter real g1xz_c0 = 0.0, g1xz_c1 = 0.0, g1xz_c2 = 0.0, g1xz_c3 = 0.0;
+    parameter real c1xz_c0 = 0.0, c1xz_c1 = 0.0, c1xz_c2 = 0.0, c1xz_c3 = 0.0;
+
+    // DDA1: pairs (z1, x) and (z1, ap) of equal range into ap, the first through
+    // the fold's mirror, so that ap settles at 2 z1 - x behind its output pole
+    parameter real dda1_i = 10e-6 from (0:inf);
+    parameter real dda1_vl = 0.05 from (0:inf);
+    parameter real dda1_tau = 0.0;
+    parameter real dda1_g = 0.0;
+    parameter real dda1_c = 0.3e-12 from (0:inf);
+
+    // OTA2 on the integrator, against its current
+    parameter real gm2_c0 = -8.8, gm2_c1 = 0.7, gm2_c2 = 0.0, gm2_c3 = 0.0;
+    parameter real vl2_c0 = 0.28, vl2_c1 = 0.0, vl2_c2 = 0.0, vl2_c3 = 0.0;
+    parameter real tau2_c0 = 0.0, tau2_c1 = 0.0, tau2_c2 = 0.0, tau2_c3 = 0.0;
+    parameter real voff2 = 0.0;
+    // x pins of VDDDA2 after OTA2's own gm, and its z1 pin
+    parameter real g2xx_c0 = 0.0, g2xx_c1 = 0.0, g2xx_c2 = 0.0, g2xx_c3 = 0.0;
+    parameter real c2xx_c0 = 0.0, c2xx_c1 = 0.0, c2xx_c2 = 0.0, c2xx_c3 = 0.0;
+    parameter real g2xz = 0.0, c2xz = 0.0;
+    parameter real g2zx = 0.0, c2zx = 0.0;
+    parameter real g2zz = 0.0, c2zz = 0.0;
+    parameter real g2za = 0.0, c2za = 0.0;
+    // OTA2's input on ap: its load, and what x and z1 drive into it through its gates
+    parameter real g2aa_c0 = 0.0, g2aa_c1 = 0.0, g2aa_c2 = 0.0, g2aa_c3 = 0.0;
+    parameter real c2aa_c0 = 0.0, c2aa_c1 = 0.0, c2aa_c2 = 0.0, c2aa_c3 = 0.0;
+    parameter real g2ax_c0 = 0.0, g2ax_c1 = 0.0, g2ax_c2 = 0.0, g2ax_c3 = 0.0;
+    parameter real c2ax_c0 = 0.0, c2ax_c1 = 0.0, c2ax_c2 = 0.0, c2ax_c3 = 0.0;
+    parameter real g2az_c0 = 0.0, g2az_c1 = 0.0, g2az_c2 = 0.0, g2az_c3 = 0.0;
+    parameter real c2az_c0 = 0.0, c2az_c1 = 0.0, c2az_c2 = 0.0, c2az_c3 = 0.0;
+
+    // DDA2: VO2 = vo20 + beta_x (x - x0) - beta_z (z1 - z0), each path with its pole
+    parameter real beta2_x = 1.0, beta2_z = 1.0;
+    parameter real tau2_x = 0.0, tau2_z = 0.0;
+
+    // amplitude loop on the envelope of x. The detector droops between peaks, so
+    // its set point is agc_a0 + agc_k / f. The envelope is taken as
+    // (x - x0)^2 + (dx/dt / omega)^2, which has no ripple on a sine, with omega from
+    // x's own rms slope over a longer time.
+    parameter real agc_a0 = 0.12 from (0:inf);
+    parameter real agc_k = 4e4;
+    parameter real i_floor = 2e-6;
+    parameter real i_steer = 14e-6;
+    parameter real tau_env = 0.3e-6 from (0:inf);
+    parameter real tau_omega = 2e-6 from (0:inf);
+    parameter real tau_agc = 1e-6 from (0:inf);
+    parameter real agc_zero = 1.0 from [0:inf);
+
+    // IREF pin as the reference diode's conductance
+    parameter real g_iref = 1.5e-5;
+    parameter real logic_width = 0.02 from (0:inf);
+
+    real on, tm_high, i1, i2, iota2, u1, u2, gm1, gm2, vl1, vl2, tau1, tau2;
+    real vdd_level, vdc, code, omega, envelope, a_set, steer, iagc;
+    real half1, half2, t1, t2, swing;
+
+    analog begin
+        vdd_level = V(vdd, vss);
+        vdc = vdc_ratio * vdd_level;
+        on = `LEVEL(en);
+        tm_high = `LEVEL(tm);
+
+        // trim DAC
+        code = `LEVEL(d0) + 2.0 * `LEVEL(d1) + 4.0 * `LEVEL(d2) + 8.0 * `LEVEL(d3)
+            + 16.0 * `LEVEL(d4) + 32.0 * `LEVEL(d5);
+        i1 = on * (dac_base + dac_bit0 * `LEVEL(d0) + dac_bit1 * `LEVEL(d1)
+            + dac_bit2 * `LEVEL(d2) + dac_bit3 * `LEVEL(d3)
+            + dac_bit4 * `LEVEL(d4) + dac_bit5 * `LEVEL(d5) + dac_square * code * code);
+        i2 = dac2_base * on + dac2_ratio * i1;
+
+        // amplitude loop: envelope of x, integrated error steers OTA2's current.
+        // The detector is AC-coupled, so x's level is followed within 50 mV of x0;
+        // the limit keeps the EN edge out of it.
+        I(level, vss) <+ V(level, vss) - 0.05 * tanh((V(x, vss) - x0) / 0.05) + tau_omega * ddt(V(level, vss));
+        swing = V(x, vss) - x0 - V(level, vss);
+        I(square, vss) <+ V(square, vss) - swing * swing;
+        I(square, vss) <+ tau_omega * ddt(V(square, vss));
+        I(slope, vss) <+ V(slope, vss) - 1e-12 * ddt(V(x, vss)) * ddt(V(x, vss));
+        I(slope, vss) <+ tau_omega * ddt(V(slope, vss));
+        omega = 1e6 * sqrt((max(V(slope, vss), 0.0) + 1e-10) / (max(V(square, vss), 0.0) + 1e-8));
+        omega = min(max(omega, 2.0 * `M_PI * 0.3e6), 2.0 * `M_PI * 10e6);
+        I(envelope_node, vss) <+ V(envelope_node, vss) - swing * swing
+            - ddt(V(x, vss)) * ddt(V(x, vss)) / (omega * omega);
+        I(envelope_node, vss) <+ tau_env * ddt(V(envelope_node, vss));
+        envelope = sqrt(max(V(envelope_node, vss), 0.0) + 1e-8);
+        a_set = agc_a0 + agc_k * 2.0 * `M_PI / omega;
+        I(agc, vss) <+ ddt(V(agc, vss)) - on * (envelope - a_set) / (a_set * tau_agc);
+        I(agc, vss) <+ (1.0 - on) * V(agc, vss) * 1e3;
+        steer = 1.0 / (1.0 + exp(V(agc, vss) + agc_zero * (envelope - a_set) / a_set - 4.0));
+        iagc = on * (i_floor + i_steer * steer);
+        iota2 = max(i2 + iagc, 1e-9);
+
+        // OTA laws at the two currents
+        u1 = ln(max(i1, 1e-9) / 10e-6);
+        u2 = ln(iota2 / 10e-6);
+        gm1 = exp(`LAW(gm1_c0, gm1_c1, gm1_c2, gm1_c3, u1));
+        vl1 = `LAW(vl1_c0, vl1_c1, vl1_c2, vl1_c3, u1);
+        tau1 = max(`LAW(tau1_c0, tau1_c1, tau1_c2, tau1_c3, u1), 0.0);
+        gm2 = exp(`LAW(gm2_c0, gm2_c1, gm2_c2, gm2_c3, u2));
+        vl2 = `LAW(vl2_c0, vl2_c1, vl2_c2, vl2_c3, u2);
+        tau2 = max(`LAW(tau2_c0, tau2_c1, tau2_c2, tau2_c3, u2), 0.0);
+
+        // OTA1 into z1 and OTA2 into x. Each pair splits its tail as half (1 +- t);
+        // the mirror copies one half, and its pole follows its own current, so a
+        // swing that starves the mirror lags it more. The measured lag is half the
+        // mirror's, as only half the signal passes it. Nodes ota1, ota2 carry the
+        // mirror currents in uA.
+        half1 = 0.5e6 * on * gm1 * vl1;
+        t1 = tanh((V(x, vss) - V(vo1, vss) - voff1) / vl1);
+        I(ota1, vss) <+ 2.0 * tau1 * half1 * ddt(V(ota1, vss))
+            - (half1 * (1.0 + t1) - V(ota1, vss)) * (max(V(ota1, vss), 0.0) + 1e-3);
+        I(vo1, vss) <+ -1e-6 * (V(ota1, vss) - half1 * (1.0 - t1));
+        half2 = 0.5e6 * on * gm2 * vl2;
+        t2 = tanh((V(x, vss) - V(ap, vss) - voff2) / vl2);
+        I(ota2, vss) <+ 2.0 * tau2 * half2 * ddt(V(ota2, vss))
+            - (half2 * (1.0 + t2) - V(ota2, vss)) * (max(V(ota2, vss), 0.0) + 1e-3);
+        I(x, vss) <+ -1e-6 * (V(ota2, vss) - half2 * (1.0 - t2));
+
+        // DDA1 (pair1 in uA)
+        I(pair1, vss) <+ V(pair1, vss) - 1e6 * dda1_i * tanh((V(vo1, x) - (z0 - x0)) / dda1_vl);
+        I(pair1, vss) <+ dda1_tau * ddt(V(pair1, vss));
+        I(ap, vss) <+ -1e-6 * V(pair1, vss) - dda1_i * tanh((V(vo1, ap) - (z0 - ap0)) / dda1_vl);
+        I(ap, vss) <+ dda1_g * (V(ap, vss) - ap0) + dda1_c * ddt(V(ap, vss));
+        I(ap, vss) <+ `LAW(g2aa_c0, g2aa_c1, g2aa_c2, g2aa_c3, u2) * (V(ap, vss) - ap0)
+            + `LAW(c2aa_c0, c2aa_c1, c2aa_c2, c2aa_c3, u2) * ddt(V(ap, vss));
+        I(ap, vss) <+ `LAW(g2ax_c0, g2ax_c1, g2ax_c2, g2ax_c3, u2) * (V(x, vss) - x0)
+            + `LAW(c2ax_c0, c2ax_c1, c2ax_c2, c2ax_c3, u2) * ddt(V(x, vss))
+            + `LAW(g2az_c0, g2az_c1, g2az_c2, g2az_c3, u2) * (V(vo1, vss) - z0)
+            + `LAW(c2az_c0, c2az_c1, c2az_c2, c2az_c3, u2) * ddt(V(vo1, vss));
+
+        // DDA2, each path with its pole
+        I(out_x, vss) <+ V(out_x, vss) - beta2_x * (V(x, vss) - x0) + tau2_x * ddt(V(out_x, vss));
+        I(out_z, vss) <+ V(out_z, vss) - beta2_z * (V(vo1, vss) - z0) + tau2_z * ddt(V(out_z, vss));
+        V(vo2, vss) <+ vo20 + V(out_x, vss) - V(out_z, vss);
+
+        // x: R to its DC level, C2, coupling to z1, pins of both VDDDAs
+        I(x, vss) <+ (V(x, vss) - vdc) / r + g2 * (V(x, vss) - x0) + c2 * ddt(V(x, vss));
+        I(x, vss) <+ c12 * ddt(V(x, vss) - V(vo1, vss));
+        I(x, vss) <+ `LAW(g1xx_c0, g1xx_c1, g1xx_c2, g1xx_c3, u1) * (V(x, vss) - x0)
+            + `LAW(c1xx_c0, c1xx_c1, c1xx_c2, c1xx_c3, u1) * ddt(V(x, vss))
+            + `LAW(g1xz_c0, g1xz_c1, g1xz_c2, g1xz_c3, u1) * (V(vo1, vss) - z0)
+            + `LAW(c1xz_c0, c1xz_c1, c1xz_c2, c1xz_c3, u1) * ddt(V(vo1, vss));
+        I(x, vss) <+ `LAW(g2xx_c0, g2xx_c1, g2xx_c2, g2xx_c3, u2) * (V(x, vss) - x0)
+            + `LAW(c2xx_c0, c2xx_c1, c2xx_c2, c2xx_c3, u2) * ddt(V(x, vss))
+            + g2xz * (V(vo1, vss) - z0) + c2xz * ddt(V(vo1, vss));
+
+        // z1: C1, coupling to x, comparator, pins of both VDDDAs
+        I(vo1, vss) <+ g1 * (V(vo1, vss) - z0) + (c1 + tm_high * c_tm) * ddt(V(vo1, vss));
+        I(vo1, vss) <+ c12 * ddt(V(vo1, vss) - V(x, vss));
+        I(vo1, vss) <+ `LAW(g1zz_c0, g1zz_c1, g1zz_c2, g1zz_c3, u1) * (V(vo1, vss) - z0)
+            + `LAW(c1zz_c0, c1zz_c1, c1zz_c2, c1zz_c3, u1) * ddt(V(vo1, vss));
+        I(vo1, vss) <+ g2zx * (V(x, vss) - x0) + c2zx * ddt(V(x, vss))
+            + g2zz * (V(vo1, vss) - z0) + c2zz * ddt(V(vo1, vss))
+            + g2za * (V(ap, vss) - ap0) + c2za * ddt(V(ap, vss));
+
+        // EN low holds the loop at VSS
+        I(x, vss) <+ (1.0 - on) * V(x, vss) * 1e-3;
+        I(vo1, vss) <+ (1.0 - on) * V(vo1, vss) * 1e-3;
+
+        // pins that the model does not drive
+        I(iref, vss) <+ g_iref * V(iref, vss);
+        I(fout, vss) <+ V(fout, vss) * 1e-3;
+    end
+endmodule

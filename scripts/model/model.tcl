@@ -1,0 +1,976 @@
+# Block characterisation for the Verilog-A model, model runs and transistor runs
+package provide model 1.0
+package require wave
+
+namespace eval model {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable osdi [file join $root build model siaquad.osdi]
+
+    # OTA currents the laws are fitted over; they span I_B1 and OTA2's current at every corner
+    variable currents {2e-6 4e-6 8e-6 16e-6 32e-6 48e-6}
+    # the copy that gives the current-independent coefficients (closest to code 32)
+    variable nominal 3
+    # frequency of the block AC runs
+    variable f_block 2.0e6
+    # differential amplitudes that the compression is fitted at: OTA1 and DDA1's
+    # pairs see x - z1, OTA2 sees x - ap, about twice as much
+    variable amplitude_ota1 0.1
+    variable amplitude_dda1 0.1
+    variable amplitude_ota2 0.2
+    # amplitudes of x and frequencies for the amplitude loop's set point
+    variable amplitudes {0.08 0.11 0.14 0.17 0.20}
+    variable agc_frequencies {1.25e6 2.75e6}
+
+    # running ngspice processes: channel -> {folder stop pid}
+    variable active {}
+    variable runs 0
+}
+
+# ---------------------------------------------------------------- netlist text
+
+# Lines of the siaquad subcircuit, continuations joined and comments dropped
+proc model::top_lines {} {
+    variable root
+    set handle [open [file join $root cells siaquad.spice] r]
+    set text [read $handle]
+    close $handle
+    set lines {}
+    set inside 0
+    foreach line [split [string map {"\n+" " "} $text] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[regexp -nocase {^\.subckt\s+siaquad\s} $line]} {
+            set inside 1
+            continue
+        }
+        if {$inside && [regexp -nocase {^\.ends} $line]} {
+            return $lines
+        }
+        if {$inside} {
+            lappend lines $line
+        }
+    }
+    error "model: no siaquad subcircuit in cells/siaquad.spice"
+}
+
+proc model::instance {lines name} {
+    foreach line $lines {
+        if {[string equal -nocase [lindex $line 0] $name]} {
+            return $line
+        }
+    }
+    error "model: no instance $name in cells/siaquad.spice"
+}
+
+# An instance line with its nodes renamed; the last token is the subcircuit or value
+proc model::rename {line map {suffix {}}} {
+    set tokens [list [lindex $line 0]$suffix]
+    set nodes [lrange $line 1 end]
+    set last [lsearch -regexp $nodes {=}]
+    if {$last < 0} {
+        set last [llength $nodes]
+    }
+    foreach node [lrange $nodes 0 [expr {$last - 1}]] {
+        set key [string tolower $node]
+        if {[dict exists $map $key]} {
+            lappend tokens [dict get $map $key]
+        } else {
+            lappend tokens $node
+        }
+    }
+    return [join [concat $tokens [lrange $nodes $last end]]]
+}
+
+# Elements of the top level with a node on one of the given nets, other than the blocks
+proc model::loads_on {lines nets} {
+    set found {}
+    foreach line $lines {
+        set name [string tolower [lindex $line 0]]
+        if {$name in {xap xli xdac xbias xcmp xdiv}} {
+            continue
+        }
+        foreach node [lrange $line 1 2] {
+            if {[string tolower $node] in $nets} {
+                lappend found $line
+                break
+            }
+        }
+    }
+    return $found
+}
+
+# The top level without the two VDDDAs and the divider, with IAGC on its own net
+proc model::rest_subckt {lines} {
+    set body {}
+    foreach line $lines {
+        set name [string tolower [lindex $line 0]]
+        if {$name in {xap xli xdiv}} {
+            continue
+        }
+        if {$name eq "xbias"} {
+            # IAGC is the twelfth pin of the bias block
+            set line [lreplace $line 12 12 iagc]
+        }
+        lappend body $line
+    }
+    set ports "VDD VSS IREF EN TM D0 D1 D2 D3 D4 D5 VO1 VO2 x ap ib1 ib2 iagc idda1 idda2 vref vrefa vdc"
+    return ".subckt siaquad_rest $ports\n[join $body \n]\n.ends siaquad_rest\n"
+}
+
+# ---------------------------------------------------------------- running ngspice
+
+proc model::write_run {folder text {osdi 0}} {
+    variable root
+    variable osdi_path
+    file mkdir $folder
+    set handle [open [file join $folder .spiceinit] w]
+    puts $handle "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
+    puts $handle "setcs sourcepath = ( \$sourcepath '$root' )"
+    close $handle
+    set handle [open [file join $folder run.sp] w]
+    puts $handle $text
+    close $handle
+}
+
+proc model::start {folder {stop 0}} {
+    variable active
+    variable runs
+    incr runs
+    # ngspice's notes go to their own file, so that they never split a printed line
+    set channel [open "|sh -c {cd $folder && exec ngspice -b run.sp > run.log 2> run.err}" r]
+    dict set active $channel [list $folder $stop [pid $channel]]
+    return $channel
+}
+
+# ngspice can stop early and still exit 0, so a record must reach its stop time
+proc model::finish {channel {record {}}} {
+    variable active
+    lassign [dict get $active $channel] folder stop
+    dict unset active $channel
+    if {[catch {close $channel} message]} {
+        error "ngspice failed in $folder: $message"
+    }
+    foreach name {run.log run.err} {
+        set handle [open [file join $folder $name] r]
+        set $name [read $handle]
+        close $handle
+    }
+    if {[regexp -line {^(Error|.*simulation\(s\) aborted|.*Transient solution failed).*$} "${run.log}\n${run.err}" line]} {
+        error "ngspice in $folder: $line"
+    }
+    set text ${run.log}
+    if {$record eq {}} {
+        return $text
+    }
+    set data [wave::read_table [file join $folder $record]]
+    set end [lindex [wave::column $data time] end]
+    if {$end < 0.999 * $stop} {
+        error "the record in $folder ends at $end s, short of $stop s"
+    }
+    return $data
+}
+
+proc model::stop_all {} {
+    variable active
+    dict for {channel run} $active {
+        catch {exec kill {*}[lindex $run 2]}
+    }
+    set active {}
+}
+
+# Scalars printed by ngspice as "name = value"
+proc model::printed {text names} {
+    set values {}
+    foreach name $names {
+        if {![regexp -line "^[string tolower $name] = (\\S+)\\s*\$" $text - value]
+            || ![string is double -strict $value]} {
+            error "model: ngspice printed no $name"
+        }
+        dict set values $name $value
+    }
+    return $values
+}
+
+proc model::table {path} {
+    set handle [open $path r]
+    set rows {}
+    foreach line [split [read $handle] \n] {
+        if {[llength $line] == 0} {
+            continue
+        }
+        foreach value $line {
+            if {![string is double -strict $value]} {
+                close $handle
+                error "model: $path has a bad number '$value'"
+            }
+        }
+        lappend rows $line
+    }
+    close $handle
+    return $rows
+}
+
+# ---------------------------------------------------------------- fits
+
+# Least squares of y on columns of x (a list of rows), by normal equations
+proc model::least_squares {rows values} {
+    set n [llength [lindex $rows 0]]
+    for {set i 0} {$i < $n} {incr i} {
+        for {set j 0} {$j <= $n} {incr j} {
+            set a($i,$j) 0.0
+        }
+    }
+    foreach row $rows y $values {
+        for {set i 0} {$i < $n} {incr i} {
+            for {set j 0} {$j < $n} {incr j} {
+                set a($i,$j) [expr {$a($i,$j) + [lindex $row $i] * [lindex $row $j]}]
+            }
+            set a($i,$n) [expr {$a($i,$n) + [lindex $row $i] * $y}]
+        }
+    }
+    # Gauss-Jordan with partial pivoting
+    for {set k 0} {$k < $n} {incr k} {
+        set pivot $k
+        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
+            if {abs($a($i,$k)) > abs($a($pivot,$k))} {
+                set pivot $i
+            }
+        }
+        if {abs($a($pivot,$k)) < 1e-300} {
+            error "model: singular fit"
+        }
+        for {set j 0} {$j <= $n} {incr j} {
+            set swap $a($k,$j)
+            set a($k,$j) $a($pivot,$j)
+            set a($pivot,$j) $swap
+        }
+        for {set i 0} {$i < $n} {incr i} {
+            if {$i == $k} {
+                continue
+            }
+            set factor [expr {$a($i,$k) / $a($k,$k)}]
+            for {set j $k} {$j <= $n} {incr j} {
+                set a($i,$j) [expr {$a($i,$j) - $factor * $a($k,$j)}]
+            }
+        }
+    }
+    set result {}
+    for {set i 0} {$i < $n} {incr i} {
+        lappend result [expr {$a($i,$n) / $a($i,$i)}]
+    }
+    return $result
+}
+
+# Cubic law in u = ln(I / 10 uA); a quadratic left up to 6% on the lags
+proc model::law {currents values} {
+    set rows {}
+    foreach current $currents {
+        set u [expr {log($current / 10e-6)}]
+        lappend rows [list 1.0 $u [expr {$u * $u}] [expr {$u * $u * $u}]]
+    }
+    return [least_squares $rows $values]
+}
+
+# Compression of a transconductor from a DC sweep of its output current, as
+# I = i0 + gm vl tanh((v - voff) / vl). The slope is taken over +-20 mV and vl
+# so that the fundamental at the loop's amplitude matches the sweep's own.
+# Returns {voff gm vl}.
+proc model::compression {rows amplitude} {
+    set previous {}
+    set voff {}
+    foreach row $rows {
+        lassign $row v i
+        if {$previous ne {} && (([lindex $previous 1] < 0) != ($i < 0))} {
+            lassign $previous v0 i0
+            set voff [expr {$v0 - $i0 * ($v - $v0) / ($i - $i0)}]
+            break
+        }
+        set previous $row
+    }
+    if {$voff eq {}} {
+        error "model: the sweep never crosses zero"
+    }
+    set gm [expr {abs([interpolate_row $rows [expr {$voff + 0.02}]] - [interpolate_row $rows [expr {$voff - 0.02}]]) / 0.04}]
+
+    # fundamental of the odd part, over half a period
+    set steps 64
+    set pi [expr {acos(-1)}]
+    set fundamental 0.0
+    for {set k 0} {$k < $steps} {incr k} {
+        set theta [expr {$pi * ($k + 0.5) / $steps}]
+        set v [expr {$amplitude * sin($theta)}]
+        set odd [expr {abs([interpolate_row $rows [expr {$voff + $v}]] - [interpolate_row $rows [expr {$voff - $v}]]) / 2.0}]
+        set fundamental [expr {$fundamental + $odd * sin($theta)}]
+    }
+    set ratio [expr {2.0 * $fundamental / $steps / ($gm * $amplitude)}]
+    if {$ratio >= 1.0} {
+        error "model: the sweep shows no compression at $amplitude V"
+    }
+
+    # the same for tanh, against its own +-20 mV chord, by bisection on vl
+    set low 0.005
+    set high 10.0
+    for {set pass 0} {$pass < 60} {incr pass} {
+        set vl [expr {sqrt($low * $high)}]
+        set chord [expr {$vl * tanh(0.02 / $vl) / 0.02}]
+        set sum 0.0
+        for {set k 0} {$k < $steps} {incr k} {
+            set theta [expr {$pi * ($k + 0.5) / $steps}]
+            set sum [expr {$sum + $vl * tanh($amplitude * sin($theta) / $vl) * sin($theta)}]
+        }
+        if {2.0 * $sum / $steps / $amplitude / $chord > $ratio} {
+            set high $vl
+        } else {
+            set low $vl
+        }
+    }
+    # the slope at the origin, from the chord
+    set gm [expr {$gm * 0.02 / ($vl * tanh(0.02 / $vl))}]
+    return [list $voff $gm $vl]
+}
+
+proc model::interpolate_row {rows v} {
+    set previous {}
+    foreach row $rows {
+        if {$previous ne {} && [lindex $row 0] >= $v} {
+            lassign $previous v0 i0
+            lassign $row v1 i1
+            return [expr {$i0 + ($i1 - $i0) * ($v - $v0) / ($v1 - $v0)}]
+        }
+        set previous $row
+    }
+    error "model: $v lies outside the sweep"
+}
+
+# ---------------------------------------------------------------- block decks
+
+proc model::deck_head {title header netlist} {
+    variable root
+    return "$title\n.include $header\n.include $netlist\n.include [file join $root cells dac.spice]\n"
+}
+
+# complex value of a vector printed as two scalars
+proc model::print_complex {name expression} {
+    return "let ${name}_re = real($expression)\nlet ${name}_im = imag($expression)\nprint ${name}_re ${name}_im\n"
+}
+
+proc model::complex {values name} {
+    return [list [dict get $values ${name}_re] [dict get $values ${name}_im]]
+}
+
+# One copy of the top level without its VDDDAs, x and z1 on the shared sources
+proc model::rest_copy {copy tm pin level} {
+    set text "iref$copy 0 iref$copy 10u\nrsrc$copy iref$copy 0 10Meg\ncsrc$copy iref$copy 0 1p\n"
+    append text "vtm$copy tm$copy 0 $tm\n"
+    append text "xp$copy vdd 0 iref$copy en tm$copy d0 d1 d2 d3 d4 d5 z$copy vo2_$copy x$copy ap$copy"
+    append text " ib1_$copy ib2_$copy iagc$copy idda1_$copy idda2_$copy vref$copy vrefa$copy vdc$copy siaquad_rest\n"
+    append text "vmx$copy xs x$copy 0\nvmz$copy zs z$copy 0\n"
+    foreach net {ib1 ib2 idda1 idda2} {
+        append text "v${net}_$copy ${net}_$copy 0 $pin\n"
+    }
+    append text "viagc$copy iagc$copy 0 $pin\n"
+    # ap and VO2 carry only their wire loads here, so they are held
+    append text "vap$copy ap$copy 0 $level\nvvo2_$copy vo2_$copy 0 $level\n"
+    # the amplitude loop's integrator held low: the whole steered current on IAGC
+    append text "vint$copy xp$copy.xbias.vint 0 0\n"
+    return $text
+}
+
+proc model::rest_head {folder header netlist vdd} {
+    set text [deck_head "Siaquad top level without its VDDDAs" $header $netlist]
+    append text ".include [file join [file dirname $folder] rest rest.spice]\nvdd vdd 0 {vdd}\nven en 0 {vdd}\n"
+    for {set bit 0} {$bit < 6} {incr bit} {
+        append text "vd$bit d$bit 0 dc 0\n"
+    }
+    return $text
+}
+
+# The rest of the top level: levels, DAC codes, loads on x and z1
+proc model::rest_deck {folder header netlist vdd} {
+    variable f_block
+    file mkdir $folder
+    set lines [top_lines]
+    set handle [open [file join $folder rest.spice] w]
+    puts $handle "* generated by scripts/model/model.tcl from cells/siaquad.spice"
+    puts -nonewline $handle [rest_subckt $lines]
+    close $handle
+
+    set guess [expr {$vdd / 3.0}]
+    set text [rest_head $folder $header $netlist $vdd]
+    append text "vxs xs 0 dc $guess ac 0\nvzs zs 0 dc $guess ac 0\n"
+    append text [rest_copy 0 0 [expr {$vdd - 0.5}] $guess]
+
+    append text ".control\n"
+    # Thevenin level of x from two operating points
+    append text "dc vxs [expr {$guess - 0.02}] [expr {$guess + 0.02}] 0.04\n"
+    append text "let j = i(vmx0)\nlet r_x = 0.04 / (j\[1\] - j\[0\])\nlet x_open = [expr {$guess - 0.02}] - j\[0\] * r_x\n"
+    append text "print r_x x_open\n"
+    append text "alter vxs dc = \$&x_open\nalter vzs dc = \$&x_open\nop\n"
+    append text "let vref = v(vref0)\nlet vrefa = v(vrefa0)\nlet vdc = v(vdc0)\n"
+    append text "let idda1 = -i(vidda1_0)\nlet idda2 = -i(vidda2_0)\nlet iagc_full = -i(viagc0)\n"
+    append text "print vref vrefa vdc idda1 idda2 iagc_full\n"
+    append text "alter vxs acmag = 1\nac lin 1 $f_block $f_block\n"
+    append text [print_complex p_xx i(vmx0)]
+    append text [print_complex p_zx i(vmz0)]
+    append text "alter vxs acmag = 0\nalter vzs acmag = 1\nac lin 1 $f_block $f_block\n"
+    append text [print_complex p_xz i(vmx0)]
+    append text [print_complex p_zz i(vmz0)]
+    append text "alter vzs acmag = 0\n"
+    # steered current at its floor
+    append text "alter vint0 dc = $vdd\nop\nlet iagc_floor = -i(viagc0)\nprint iagc_floor\n"
+    # every code, as the DAC bench does it
+    append text "let i1 = vector(64) * 0\nlet i2 = vector(64) * 0\nset results = \$curplot\nlet code = 0\n"
+    append text "while code < 64\n"
+    for {set bit 0} {$bit < 6} {incr bit} {
+        append text "  let level = $vdd * (floor(code / [expr {1 << $bit}]) % 2)\n  alter vd$bit dc = \$&level\n"
+    }
+    append text "  op\n  set point = \$curplot\n  setplot \$results\n"
+    append text "  let i1\[code\] = -{\$point}.vib1_0#branch\n  let i2\[code\] = -{\$point}.vib2_0#branch\n"
+    append text "  destroy \$point\n  let code = code + 1\nend\n"
+    append text "let codes = vector(64)\nwrdata dac1.txt i1 vs codes\nwrdata dac2.txt i2 vs codes\n.endc\n.end\n"
+    write_run $folder $text
+}
+
+# The comparator's load on z1 with TM high. z1 sits 30 mV above x so that the
+# comparator has decided; at zero input its latch has no DC solution.
+proc model::tm_deck {folder header netlist vdd levels} {
+    variable f_block
+    set x0 [dict get $levels x_open]
+    set text [rest_head $folder $header $netlist $vdd]
+    append text "vxs xs 0 dc $x0 ac 0\nvzs zs 0 dc [expr {$x0 + 0.03}] ac 0\n"
+    append text [rest_copy 0 0 [expr {$vdd - 0.5}] $x0]
+    append text [rest_copy 1 $vdd [expr {$vdd - 0.5}] $x0]
+    append text ".control\nalter vzs acmag = 1\nac lin 1 $f_block $f_block\n"
+    append text [print_complex t_zz0 i(vmz0)]
+    append text [print_complex t_zz1 i(vmz1)]
+    append text ".endc\n.end\n"
+    write_run $folder $text
+}
+
+# Harness lines that load a pin (the tester's load on VO1 and VO2)
+proc model::harness_load {net} {
+    variable root
+    set handle [open [file join $root benches harness.inc] r]
+    set text [read $handle]
+    close $handle
+    set found {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[regexp -nocase {^c\S*\s} $line] && [string equal -nocase [lindex $line 1] $net]} {
+            lappend found $line
+        }
+    }
+    if {$found eq {}} {
+        error "model: the harness puts no capacitor on $net"
+    }
+    return $found
+}
+
+# VDDDA1 on the all-pass filter at each OTA current, x and z1 held
+proc model::apf_deck {folder header netlist vdd levels} {
+    variable currents
+    variable f_block
+    set lines [top_lines]
+    set apf [instance $lines xap]
+    set x0 [dict get $levels x_open]
+    set text [deck_head "VDDDA1 on the all-pass filter" $header $netlist]
+    append text "vdd vdd 0 {vdd}\nven en 0 {vdd}\n"
+    append text "vxs xs 0 dc $x0 ac 0\nvzs zs 0 dc $x0 ac 0\nvxh xh 0 $x0\nvzh zh 0 $x0\n"
+    append text "vrh vrh 0 [dict get $levels vref]\n"
+    set copy 0
+    foreach current $currents {
+        set map [dict create vss 0 x x$copy vo1 z$copy ap ap$copy ib1 io$copy idda1 id$copy]
+        append text "io$copy io$copy 0 $current\nid$copy id$copy 0 [dict get $levels idda1]\n"
+        append text "vmx$copy xs x$copy 0\nvmz$copy zs z$copy 0\n"
+        append text "[rename $apf $map _$copy]\n"
+        # OTA2's input on ap is left out: it follows OTA2's current, so the
+        # integrator deck gives it
+        foreach load [loads_on $lines ap] {
+            append text "[rename $load $map _$copy]\n"
+        }
+        incr copy
+    }
+    # DDA1 with its output held apart from its feedback input, for the pairs' range
+    variable nominal
+    set map [dict create vss 0 x xs vo1 zs ap apd ib1 iod idda1 idd]
+    append text "iod iod 0 [lindex $currents $nominal]\nidd idd 0 [dict get $levels idda1]\n"
+    append text "[lreplace [rename $apf $map _d] 9 9 wfd]\nvwd apd 0 $x0\nvwf wfd 0 $x0\n"
+
+    append text ".control\nop\n"
+    for {set k 0} {$k < $copy} {incr k} {
+        append text "let a_ap$k = v(ap$k)\nprint a_ap$k\n"
+    }
+    append text "alter vxs acmag = 1\nac lin 1 $f_block $f_block\n"
+    for {set k 0} {$k < $copy} {incr k} {
+        append text [print_complex a_zx$k i(vmz$k)]
+        append text [print_complex a_xx$k i(vmx$k)]
+        append text [print_complex a_apx$k v(ap$k)]
+    }
+    append text "alter vxs acmag = 0\nalter vzs acmag = 1\nac lin 1 $f_block $f_block\n"
+    for {set k 0} {$k < $copy} {incr k} {
+        append text [print_complex a_zz$k i(vmz$k)]
+        append text [print_complex a_xz$k i(vmx$k)]
+        append text [print_complex a_apz$k v(ap$k)]
+    }
+    append text "alter vzs acmag = 0\n"
+    append text "dc vxs [expr {$x0 - 0.3}] [expr {$x0 + 0.3}] 0.005\nset wr_singlescale\n"
+    set vectors {}
+    for {set k 0} {$k < $copy} {incr k} {
+        lappend vectors i(vmz$k)
+    }
+    lappend vectors i(vwd)
+    append text "wrdata sweep.txt $vectors\n.endc\n.end\n"
+    write_run $folder $text
+}
+
+# VDDDA2 on the integrator at each OTA current, x, ap and z1 held
+proc model::integrator_deck {folder header netlist vdd levels} {
+    variable currents
+    variable f_block
+    set lines [top_lines]
+    set integrator [instance $lines xli]
+    set x0 [dict get $levels x_open]
+    set ap0 $x0
+    set text [deck_head "VDDDA2 on the lossy integrator" $header $netlist]
+    append text "vdd vdd 0 {vdd}\nven en 0 {vdd}\n"
+    append text "vxs xs 0 dc $x0 ac 0\nvas as 0 dc $ap0 ac 0\nvzs zs 0 dc $x0 ac 0\n"
+    append text "vrh vrh 0 [dict get $levels vref]\n"
+    set copy 0
+    foreach current $currents {
+        set map [dict create vss 0 x x$copy vo1 z$copy ap ap$copy vref vrh vo2 vo2_$copy ib2 io$copy idda2 id$copy]
+        append text "io$copy io$copy 0 $current\nid$copy id$copy 0 [dict get $levels idda2]\n"
+        append text "vmx$copy xs x$copy 0\nvmz$copy zs z$copy 0\nvma$copy as ap$copy 0\n"
+        append text "[rename $integrator $map _$copy]\n"
+        foreach load [concat [loads_on $lines vo2] [harness_load vo2]] {
+            append text "[rename $load $map _$copy]\n"
+        }
+        incr copy
+    }
+    append text ".control\nop\n"
+    for {set k 0} {$k < $copy} {incr k} {
+        append text "let b_vo2$k = v(vo2_$k)\nprint b_vo2$k\n"
+    }
+    foreach source {vxs vas vzs} input {x a z} {
+        append text "alter $source acmag = 1\nac lin 1 $f_block $f_block\n"
+        for {set k 0} {$k < $copy} {incr k} {
+            append text [print_complex b_x$input$k i(vmx$k)]
+            append text [print_complex b_z$input$k i(vmz$k)]
+            append text [print_complex b_o$input$k v(vo2_$k)]
+            append text [print_complex b_a$input$k i(vma$k)]
+        }
+        append text "alter $source acmag = 0\n"
+    }
+    append text "dc vas [expr {$ap0 - 0.3}] [expr {$ap0 + 0.3}] 0.005\nset wr_singlescale\n"
+    set vectors {}
+    for {set k 0} {$k < $copy} {incr k} {
+        lappend vectors i(vmx$k)
+    }
+    append text "wrdata sweep.txt $vectors\n.endc\n.end\n"
+    write_run $folder $text
+}
+
+# The amplitude loop's error current against the amplitude of x, its integrator held
+proc model::agc_deck {folder header netlist vdd levels frequency} {
+    variable amplitudes
+    set x0 [dict get $levels x_open]
+    set pin [expr {$vdd - 0.5}]
+    set text [deck_head "Amplitude detector and error amplifier against the amplitude of x" $header $netlist]
+    append text ".include [file join [file dirname $folder] rest rest.spice]\n"
+    append text "vdd vdd 0 {vdd}\nven en 0 {vdd}\nvtm tm 0 0\nvzs zs 0 $x0\n"
+    for {set bit 0} {$bit < 6} {incr bit} {
+        append text "vd$bit d$bit 0 0\n"
+    }
+    set copy 0
+    foreach amplitude $amplitudes {
+        append text "iref$copy 0 iref$copy 10u\nrsrc$copy iref$copy 0 10Meg\ncsrc$copy iref$copy 0 1p\n"
+        append text "vx$copy x$copy 0 sin($x0 $amplitude $frequency)\n"
+        append text "xg$copy vdd 0 iref$copy en tm d0 d1 d2 d3 d4 d5 zs vo2_$copy x$copy ap$copy"
+        append text " ib1_$copy ib2_$copy iagc$copy idda1_$copy idda2_$copy vref$copy vrefa$copy vdc$copy siaquad_rest\n"
+        foreach net {ib1 ib2 iagc idda1 idda2} {
+            append text "v${net}_$copy ${net}_$copy 0 $pin\n"
+        }
+        append text "vap$copy ap$copy 0 $x0\nvvo2_$copy vo2_$copy 0 $x0\n"
+        append text "vint$copy xg$copy.xbias.vint 0 [dict get $levels vrefa]\n"
+        incr copy
+    }
+    append text ".tran 5n 10u\n.control\nrun\n"
+    for {set k 0} {$k < $copy} {incr k} {
+        append text "meas tran g_err$k avg i(vint$k) from=6u to=10u\nprint g_err$k\n"
+    }
+    append text ".endc\n.end\n"
+    write_run $folder $text
+}
+
+# ---------------------------------------------------------------- parameters
+
+# Pole of a path from its gain and phase at the block frequency: {dc_gain tau}
+proc model::pole {re im} {
+    variable f_block
+    set omega [expr {2.0 * acos(-1) * $f_block}]
+    set lag [expr {-atan2($im, $re)}]
+    set tau [expr {tan($lag) / $omega}]
+    set gain [expr {hypot($re, $im) * sqrt(1.0 + tan($lag) ** 2)}]
+    return [list $gain $tau]
+}
+
+# Characterise every block at one corner; returns the model's parameters as a dict
+proc model::characterise {work header netlist vdd} {
+    variable amplitude_ota1
+    variable amplitude_dda1
+    variable amplitude_ota2
+    variable currents
+    variable nominal
+    variable f_block
+    variable amplitudes
+    set omega [expr {2.0 * acos(-1) * $f_block}]
+
+    # levels, DAC and the loads of the rest of the top level
+    set folder [file join $work rest]
+    rest_deck $folder $header $netlist $vdd
+    set text [finish [start $folder]]
+    set rest [printed $text {r_x x_open vref vrefa vdc idda1 idda2 iagc_full iagc_floor
+        p_xx_re p_xx_im p_zx_re p_zx_im p_xz_re p_xz_im p_zz_re p_zz_im}]
+    set levels $rest
+    set folder_t [file join $work tm]
+    tm_deck $folder_t $header $netlist $vdd $levels
+    set channel_t [start $folder_t]
+
+    # DDA1's output level first, for the integrator deck
+    # the integrator deck holds ap at x's level, and its sweep counts from there
+    set folder_a [file join $work apf]
+    apf_deck $folder_a $header $netlist $vdd $levels
+    set folder_b [file join $work integrator]
+    integrator_deck $folder_b $header $netlist $vdd $levels
+    variable agc_frequencies
+    set channel_a [start $folder_a]
+    set channel_b [start $folder_b]
+    set agc_channels {}
+    foreach frequency $agc_frequencies {
+        set folder_g [file join $work agc_[expr {round($frequency / 1e3)}]k]
+        agc_deck $folder_g $header $netlist $vdd $levels $frequency
+        lappend agc_channels [start $folder_g]
+    }
+    set apf_text [finish $channel_a]
+    set integrator_text [finish $channel_b]
+    set agc_texts {}
+    foreach channel $agc_channels {
+        lappend agc_texts [finish $channel]
+    }
+    dict set levels ap0 [dict get [printed $apf_text a_ap$nominal] a_ap$nominal]
+    set tm [printed [finish $channel_t] {t_zz0_re t_zz0_im t_zz1_re t_zz1_im}]
+
+    set p [dict create]
+    set x0 [dict get $levels x_open]
+    dict set p x0 $x0
+    dict set p z0 $x0
+    dict set p ap0 [dict get $levels ap0]
+    dict set p vdc_ratio [expr {$x0 / $vdd}]
+    dict set p r [dict get $rest r_x]
+
+    # passives, bias, DAC and comparator on x and z1
+    set c12 [expr {-([dict get $rest p_xz_im] + [dict get $rest p_zx_im]) / (2.0 * $omega)}]
+    dict set p c12 $c12
+    dict set p c2 [expr {[dict get $rest p_xx_im] / $omega - $c12}]
+    dict set p g2 [expr {[dict get $rest p_xx_re] - 1.0 / [dict get $rest r_x]}]
+    dict set p c1 [expr {[dict get $rest p_zz_im] / $omega - $c12}]
+    dict set p g1 [dict get $rest p_zz_re]
+    dict set p c_tm [expr {([dict get $tm t_zz1_im] - [dict get $tm t_zz0_im]) / $omega}]
+
+    # DAC: base and bit currents by least squares over every code
+    set i1 {}
+    foreach row [table [file join $folder dac1.txt]] {
+        lappend i1 [lindex $row 1]
+    }
+    set i2 {}
+    foreach row [table [file join $folder dac2.txt]] {
+        lappend i2 [lindex $row 1]
+    }
+    if {[llength $i1] != 64 || [llength $i2] != 64} {
+        error "model: the DAC table has [llength $i1] codes"
+    }
+    # the output mirror bends the sum slightly, which a term in code^2 takes
+    set rows {}
+    for {set code 0} {$code < 64} {incr code} {
+        set row 1.0
+        for {set bit 0} {$bit < 6} {incr bit} {
+            lappend row [expr {($code >> $bit) & 1}]
+        }
+        lappend row [expr {$code * $code}]
+        lappend rows $row
+    }
+    foreach name {dac_base dac_bit0 dac_bit1 dac_bit2 dac_bit3 dac_bit4 dac_bit5 dac_square} value [least_squares $rows $i1] {
+        dict set p $name $value
+    }
+    set rows {}
+    foreach current $i1 {
+        lappend rows [list 1.0 $current]
+    }
+    lassign [least_squares $rows $i2] base ratio
+    dict set p dac2_base $base
+    dict set p dac2_ratio $ratio
+
+    # OTA1 and its VDDDA's pins, against the OTA current
+    set apf [printed $apf_text [apf_names]]
+    set sweep [table [file join $folder_a sweep.txt]]
+    set gm {}
+    set vl {}
+    set tau {}
+    foreach name {g1zz c1zz g1xx c1xx g1xz c1xz} {
+        set law($name) {}
+    }
+    set k 0
+    foreach current $currents {
+        # current into the z1 pins per volt on x is -gm1
+        lassign [complex $apf a_zx$k] re im
+        lassign [pole [expr {-$re}] [expr {-$im}]] gain lag
+        lappend gm [expr {log($gain)}]
+        lappend tau $lag
+        set rows {}
+        foreach row $sweep {
+            lappend rows [list [expr {[lindex $row 0] - $x0}] [expr {-[lindex $row [expr {$k + 1}]]}]]
+        }
+        lassign [compression $rows $amplitude_ota1] voff slope range
+        lappend vl $range
+        if {$k == $nominal} {
+            dict set p voff1 $voff
+        }
+        lassign [complex $apf a_zz$k] zz_re zz_im
+        lappend law(g1zz) [expr {$zz_re + $re}]
+        lappend law(c1zz) [expr {($zz_im + $im) / $omega}]
+        lassign [complex $apf a_xx$k] xx_re xx_im
+        lappend law(g1xx) $xx_re
+        lappend law(c1xx) [expr {$xx_im / $omega}]
+        lassign [complex $apf a_xz$k] xz_re xz_im
+        lappend law(g1xz) $xz_re
+        lappend law(c1xz) [expr {$xz_im / $omega}]
+        incr k
+    }
+    foreach name {gm1 vl1 tau1} values [list $gm $vl $tau] {
+        foreach suffix {c0 c1 c2 c3} value [law $currents $values] {
+            dict set p ${name}_$suffix $value
+        }
+    }
+    foreach name {g1zz c1zz g1xx c1xx g1xz c1xz} {
+        foreach suffix {c0 c1 c2 c3} value [law $currents $law($name)] {
+            dict set p ${name}_$suffix $value
+        }
+    }
+
+    # DDA1: its pairs' range from the open sweep, then the mirror lag, output
+    # conductance and capacitance that give the closed DDA's response to x and z1
+    set rows {}
+    foreach row [lreverse $sweep] {
+        lappend rows [list [expr {$x0 - [lindex $row 0]}] [lindex $row end]]
+    }
+    lassign [compression $rows $amplitude_dda1] voff gain range
+    dict set p dda1_i [expr {$gain * $range}]
+    dict set p dda1_vl $range
+    lassign [complex $apf a_apx$nominal] hx_re hx_im
+    lassign [complex $apf a_apz$nominal] hz_re hz_im
+    # -Hz / Hx = 2 + j omega tau_mirror
+    set magnitude [expr {$hx_re * $hx_re + $hx_im * $hx_im}]
+    set ratio_im [expr {-($hz_im * $hx_re - $hz_re * $hx_im) / $magnitude}]
+    set tau_mirror [expr {$ratio_im / $omega}]
+    dict set p dda1_tau $tau_mirror
+    # D = -gm Lm / Hx, with Lm = 1 / (1 + j omega tau_mirror)
+    set lm_re [expr {1.0 / (1.0 + ($omega * $tau_mirror) ** 2)}]
+    set lm_im [expr {-$omega * $tau_mirror * $lm_re}]
+    set d_re [expr {-$gain * ($lm_re * $hx_re + $lm_im * $hx_im) / $magnitude}]
+    set d_im [expr {-$gain * ($lm_im * $hx_re - $lm_re * $hx_im) / $magnitude}]
+    dict set p dda1_g [expr {$d_re - $gain}]
+    dict set p dda1_c [expr {$d_im / $omega}]
+
+    # OTA2 and its VDDDA's pins
+    set integrator [printed $integrator_text [integrator_names]]
+    set sweep [table [file join $folder_b sweep.txt]]
+    set gm {}
+    set vl {}
+    set tau {}
+    foreach name {g2xx c2xx g2ax c2ax g2aa c2aa g2az c2az} {
+        set law($name) {}
+    }
+    set k 0
+    foreach current $currents {
+        # current into the x pins per volt on ap is +gm2
+        lassign [complex $integrator b_xa$k] re im
+        lassign [pole $re $im] gain lag
+        lappend gm [expr {log($gain)}]
+        lappend tau $lag
+        # OTA2's current into x against x - ap, from the sweep of ap
+        set rows {}
+        foreach row [lreverse $sweep] {
+            lappend rows [list [expr {$x0 - [lindex $row 0]}] [expr {-[lindex $row [expr {$k + 1}]]}]]
+        }
+        lassign [compression $rows $amplitude_ota2] voff slope range
+        lappend vl $range
+        if {$k == $nominal} {
+            dict set p voff2 $voff
+        }
+        lassign [complex $integrator b_xx$k] xx_re xx_im
+        lappend law(g2xx) [expr {$xx_re + $re}]
+        lappend law(c2xx) [expr {($xx_im + $im) / $omega}]
+        # OTA2's input on ap: its load, and what x and z1 drive into it through its gates
+        foreach input {x a z} {
+            lassign [complex $integrator b_a$input$k] a_re a_im
+            lappend law(g2a$input) $a_re
+            lappend law(c2a$input) [expr {$a_im / $omega}]
+        }
+        incr k
+    }
+    foreach name {gm2 vl2 tau2} values [list $gm $vl $tau] {
+        foreach suffix {c0 c1 c2 c3} value [law $currents $values] {
+            dict set p ${name}_$suffix $value
+        }
+    }
+    foreach name {g2xx c2xx g2ax c2ax g2aa c2aa g2az c2az} {
+        foreach suffix {c0 c1 c2 c3} value [law $currents $law($name)] {
+            dict set p ${name}_$suffix $value
+        }
+    }
+    set k $nominal
+    foreach {name vector} {2xz b_xz 2zx b_zx 2zz b_zz 2za b_za} {
+        lassign [complex $integrator $vector$k] re im
+        dict set p g$name $re
+        dict set p c$name [expr {$im / $omega}]
+    }
+    dict set p vo20 [dict get [printed $integrator_text b_vo2$k] b_vo2$k]
+    lassign [pole {*}[complex $integrator b_ox$k]] gain lag
+    dict set p beta2_x $gain
+    dict set p tau2_x $lag
+    lassign [complex $integrator b_oz$k] re im
+    lassign [pole [expr {-$re}] [expr {-$im}]] gain lag
+    dict set p beta2_z $gain
+    dict set p tau2_z $lag
+
+    # amplitude loop: the amplitude of x where the error current is zero, at two
+    # frequencies, as a_low + a_slow / f
+    set set_points {}
+    foreach frequency $agc_frequencies text $agc_texts {
+        set errors [printed $text [lmap k [lsearch -all $amplitudes *] {string cat g_err $k}]]
+        set previous {}
+        set found {}
+        set k 0
+        foreach amplitude $amplitudes {
+            set error [dict get $errors g_err$k]
+            if {$previous ne {} && $found eq {} && (([lindex $previous 1] < 0) != ($error < 0))} {
+                lassign $previous a0 e0
+                set found [expr {$a0 - $e0 * ($amplitude - $a0) / ($error - $e0)}]
+            }
+            set previous [list $amplitude $error]
+            incr k
+        }
+        if {$found eq {}} {
+            error "model: at [expr {$frequency / 1e6}] MHz the amplitude loop's error keeps one sign from [lindex $amplitudes 0] to [lindex $amplitudes end] V"
+        }
+        lappend set_points $found
+    }
+    lassign $agc_frequencies f_low f_high
+    lassign $set_points a_low a_high
+    set slow_part [expr {($a_low - $a_high) / (1.0 / $f_low - 1.0 / $f_high)}]
+    dict set p agc_k $slow_part
+    dict set p agc_a0 [expr {$a_high - $slow_part / $f_high}]
+    dict set p i_floor [dict get $rest iagc_floor]
+    dict set p i_steer [expr {[dict get $rest iagc_full] - [dict get $rest iagc_floor]}]
+    return $p
+}
+
+proc model::apf_names {} {
+    variable currents
+    set names {}
+    for {set k 0} {$k < [llength $currents]} {incr k} {
+        foreach vector {a_zx a_xx a_apx a_zz a_xz a_apz} {
+            lappend names $vector${k}_re $vector${k}_im
+        }
+    }
+    return $names
+}
+
+proc model::integrator_names {} {
+    variable currents
+    set names {}
+    for {set k 0} {$k < [llength $currents]} {incr k} {
+        foreach input {x a z} {
+            foreach output {x z o a} {
+                lappend names b_$output$input${k}_re b_$output$input${k}_im
+            }
+        }
+    }
+    return $names
+}
+
+# The model card, one parameter a line
+proc model::card {p name} {
+    set text ".model $name siaquad (\n"
+    foreach key [lsort [dict keys $p]] {
+        append text [format "+ %s = %.8g\n" $key [dict get $p $key]]
+    }
+    append text "+ )\n"
+    return $text
+}
+
+# ---------------------------------------------------------------- oscillator runs
+
+# The bench harness with the model in place of the transistors
+proc model::harness {} {
+    variable root
+    set handle [open [file join $root benches harness.inc] r]
+    set text [read $handle]
+    close $handle
+    set lines {}
+    set found 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.include} $line]} {
+            continue
+        }
+        if {[regexp -nocase {^xdut\s} $line]} {
+            set line "n[string range [lreplace $line end end siaquad_card] 1 end]"
+            set found 1
+        }
+        lappend lines $line
+    }
+    if {!$found} {
+        error "model: the harness has no xdut line"
+    }
+    return [join $lines \n]
+}
+
+proc model::model_run {folder card vdd code stop {tm 0} {step 2n}} {
+    variable osdi
+    if {![file exists $osdi]} {
+        error "model: $osdi is not built (make model)"
+    }
+    set text "Siaquad model at code $code\n.param vdd=$vdd code=$code tm=$tm\n[harness]\n$card"
+    append text ".tran $step $stop\n.control\npre_osdi $osdi\nset wr_singlescale\nset wr_vecnames\n"
+    append text "save v(vo1) v(vo2)\nrun\nwrdata wave.txt v(vo1) v(vo2)\n.endc\n.end\n"
+    write_run $folder $text
+    return [start $folder $stop]
+}
+
+proc model::transistor_run {folder header netlist code stop {signals v(vo1)} {tm 0}} {
+    variable root
+    set text "Siaquad at code $code\n.include $header\n.include $netlist\n.param code=$code tm=$tm\n"
+    append text ".include [file join $root benches harness.inc]\n.tran 2n $stop\n"
+    append text ".control\nset wr_singlescale\nset wr_vecnames\nsave $signals\nrun\nwrdata wave.txt $signals\n.endc\n.end\n"
+    write_run $folder $text
+    return [start $folder $stop]
+}
+
+# Vo1's frequency over whole cycles from start, crossing its own mean
+proc model::frequency {data start} {
+    set times [wave::column $data time]
+    set vo1 [wave::column $data v(vo1)]
+    lassign [wave::window $times $vo1 $start [lindex $times end]] - window
+    set level [expr {[tcl::mathop::+ {*}$window] / double([llength $window])}]
+    return [lindex [wave::frequency $times $vo1 $level $start 2] 0]
+}
+
+# Vo1's amplitude (half the fundamental's peak-to-peak) over whole cycles from start
+proc model::amplitude {data start} {
+    set times [wave::column $data time]
+    set vo1 [wave::column $data v(vo1)]
+    set frequency [frequency $data $start]
+    set cycles [expr {int(floor(([lindex $times end] - $start) * $frequency))}]
+    return [wave::amplitude [wave::fourier $times $vo1 $frequency $start $cycles 1]]
+}
