@@ -167,18 +167,174 @@ D0 to D5 by the surrounding chip.
 5. Hold that code on D0 to D5 and set TM low for normal operation.
 
 The specification's frequency rows are taken with TM low. The testmode bench
-holds 16 x FOUT to VO1 within 0.25%, and the CI run of commit a318dc0 read
--0.001% at tt (testmode bench). In the same run the trim bench picked code 16
-at tt, 29 at slow and 7 at fast. The trim bench in CI makes the same search on
-VO1 with TM off, because a transistor-level run with the divider clocking costs
-several TM-off runs, and it measures the code found and the next one up. Each
-of its runs applies one code before the EN edge and counts whole VO1 cycles
-from 14 us after that edge.
+holds 16 x FOUT to VO1 within 0.25% (-0.001% at tt, 0.013% at slow and
+-0.007% at fast in the CI run of commit a641b4f, on the schematic).
+
+The trim bench (`make trim CORNER=...`) makes the same procedure in
+simulation. Its six search steps run on the Verilog-A model with the card of
+that corner. The transistors then run at the model's pick, where their ratio to
+the model gives the model's error, and at every code whose model frequency,
+corrected by that error, lies within the error plus half a code step of
+2.00 MHz. The bench keeps the nearest measured code. The candidates run with TM low, which the testmode row
+allows. In the CI run of a641b4f it kept code 15 at tt (1.986 MHz), 29 at slow
+(1.996 MHz) and 7 at fast (2.014 MHz), with 2, 5 and 4 transistor runs (the
+last two include the same trim at 27 C, for the drift figure).
 
 Characteristics
 ---------------
 
-This table is filled from the CI run and the model.
+Every figure below comes from the clean-clone CI run of commit a641b4f
+(`signoff run signoff/siaquad.toml`). Figures marked S come from the
+schematic with the extracted DAC unit array, M from the Verilog-A model with
+its card from the same run, and E from the extracted array alone
+(`signoff run signoff/dac_array.toml`). The trimmed figures are at the code
+the trim bench kept at that corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 16 8 10 10 12
+
+   * - Parameter
+     - Limit
+     - Source
+     - tt
+     - slow
+     - fast
+   * - Frequency after trim (MHz)
+     - 1.97 to 2.03
+     - S
+     - 1.986
+     - 1.996
+     - 2.014
+   * - Trim code kept
+     -
+     - S
+     - 15
+     - 29
+     - 7
+   * - Quadrature phase error after trim (deg)
+     - -3 to 3
+     - S
+     - -0.14
+     - -0.56
+     - 0.20
+   * - THD of VO1 after trim (%)
+     - at most 4
+     - S
+     - 1.10
+     - 1.13
+     - 1.36
+   * - THD of VO2 after trim (%)
+     - at most 4
+     - S
+     - 2.93
+     - 3.19
+     - 3.25
+   * - VO1/VO2 amplitude ratio after trim
+     - 0.9 to 1.1 (stretch)
+     - S
+     - 1.27
+     - 1.58
+     - 1.03
+   * - Start-up from EN to 90% amplitude (us)
+     - at most 15
+     - S
+     - 1.88
+     - 1.81
+     - 1.96
+   * - Drift with the code trimmed at 27 C (%)
+     - reported
+     - S
+     - 0
+     - 3.33
+     - -2.88
+   * - Frequency at code 0 (MHz)
+     - at most 1.80
+     - S
+     - 1.289
+     - 1.039
+     - 1.576
+   * - Frequency at code 63 (MHz)
+     - at least 2.20
+     - S
+     - 2.748
+     - 2.403
+     - 3.018
+   * - Frequency at code 32 (MHz)
+     - reported
+     - S
+     - 2.359
+     - 2.046
+     - 2.696
+   * - Smaller amplitude at code 32 (mV)
+     - at least 50
+     - S
+     - 74.5
+     - 66.5
+     - 84.4
+   * - Smaller amplitude at codes 0 and 63 (mV)
+     - at least 50
+     - S
+     - 62.8
+     - 55.7
+     - 70.4
+   * - Supply current, code 32, TM low (uA)
+     - at most 450
+     - S
+     - 378.2
+     -
+     -
+   * - Phase error at code 32, 5 mismatch seeds (deg)
+     - -3 to 3
+     - S
+     - -0.67 to -0.52
+     -
+     -
+   * - THD of VO1 / VO2 at code 32, 5 mismatch seeds (%)
+     - at most 4
+     - S
+     - 0.64 to 0.84 / 1.97 to 2.83
+     -
+     -
+   * - DAC DNL, 30 mismatch seeds (LSB)
+     - -0.5 to 0.5
+     - E
+     - -0.10 to 0.15
+     -
+     -
+   * - Phase margin of OTA1, DDA1 and DDA2, worst code (deg)
+     - at least 60
+     - S
+     - 84.1, 78.5, 70.4
+     - 85.0, 81.6, 73.9
+     - 83.2, 74.3, 66.1
+   * - Envelope overshoot after a 10% step (%)
+     - at most 20
+     - S
+     - 6.52
+     - 0.08
+     - 8.80
+   * - 16 x FOUT against VO1 (%)
+     - -0.25 to 0.25
+     - S
+     - -0.001
+     - 0.013
+     - -0.007
+   * - Model against transistors, worst of codes 0, 32, 63 (%)
+     - -2 to 2
+     - M, S
+     - -0.45
+     - -0.16
+     - 2.07 (miss)
+
+The divider passes its Icarus testbench (0 failures) and reset test (0 unknown
+outputs), and after the OpenROAD flow on sky130hd it has no DRC or routing
+violation, 197.25 ns of setup slack and 0.112 ns of hold slack at the worst of
+the slow and fast corners with a 5% derate, against its 250 ns clock.
+
+The VO1/VO2 ratio is a stretch goal and is missed at tt and slow, because it
+follows omega R C2, which the trim does not hold. The model's miss at fast is
+described in the Model section.
 
 Waveforms and spectrum
 ----------------------
@@ -186,14 +342,15 @@ Waveforms and spectrum
 .. figure:: waveforms.png
 
    VO1 and VO2 over the last cycles of the osc bench record at tt, code 32,
-   TM off, on the schematic with the extracted DAC unit array. The source and
-   the run are in the plot's title.
+   TM off, on the schematic with the extracted DAC unit array (CI run of
+   a641b4f).
 
 .. figure:: spectrum.png
 
-   Spectrum of VO1 and VO2 in dBc up to the tenth harmonic, from a record of
-   at least 200 cycles of the model. The source and the run are in the plot's
-   title.
+   Spectrum of VO1 and VO2 in dBc up to the tenth harmonic, from 200 cycles of
+   a 140 us record of the model at tt, code 16 (the model's own trim, 2.004
+   MHz), made by `make model-spectrum CORNER=tt` on a641b4f. The lines
+   between the harmonics, near -100 dBc, are the model's amplitude loop.
 
 Frequency against trim code
 ---------------------------
@@ -201,16 +358,18 @@ Frequency against trim code
 .. figure:: frequency_code.png
 
    Frequency against trim code at tt, slow and fast from the model's code
-   sweep, with the 2.00 MHz target and the trim window of 1.97 to 2.03 MHz.
+   sweep (`make model-sweep` on a641b4f), with the 2.00 MHz target and the
+   trim window of 1.97 to 2.03 MHz.
 
 DAC linearity and layout
 ------------------------
 
 .. figure:: dac_dnl.png
 
-   DNL of the trim DAC on IOUT1 (I_B1) at tt over the dac bench's mismatch
-   samples, with the extracted unit array. The step into each code is compared
-   with the average step from code 0 to code 63.
+   DNL of the trim DAC on IOUT1 (I_B1) at tt over the dac bench's 30
+   mismatch samples, with the extracted unit array (CI run of a641b4f). The
+   step into each code is compared with the average step from code 0 to
+   code 63.
 
 .. figure:: dac_array_layout.png
 
@@ -261,10 +420,126 @@ and instantiate it in place of the transistor subcircuit:
    pre_osdi build/model/siaquad.osdi
    .endc
 
-A 31 us transient of the model takes about a second, against about 80 s for
+A 31 us transient of the model takes under a second, against about 80 s for
 the transistors.
+
+In the CI run of a641b4f the model bench compared the model with transistor
+runs of the same netlist at codes 0, 32 and 63:
+
+.. list-table::
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Corner
+     - Code 0 (%)
+     - Code 32 (%)
+     - Code 63 (%)
+   * - tt
+     - -0.45
+     - -0.31
+     - -0.14
+   * - slow
+     - -0.16
+     - -0.14
+     - -0.11
+   * - fast
+     - -0.98
+     - +0.15
+     - +2.07
+
+At fast, code 63 (3.02 MHz) the model misses the specification's 2%. There the
+transistors show 2.5% of second harmonic on VO1 and a 34 mV drop of x's level,
+an even-order distortion that the model's odd compression does not carry. Use
+the model with that margin above about 2.9 MHz at the fast corner.
+
+The model's code sweep (`make model-sweep`, run once on a641b4f) reads:
+
+.. list-table::
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Corner
+     - Code 0 (MHz)
+     - Code 63 (MHz)
+     - Code nearest 2.00 MHz
+     - Step there (%)
+     - Largest step (%)
+   * - tt
+     - 1.280
+     - 2.744
+     - 16
+     - 1.45
+     - 5.91 (code 0 to 1)
+   * - slow
+     - 1.030
+     - 2.400
+     - 29
+     - 0.88
+     - 6.79 (code 0 to 1)
+   * - fast
+     - 1.557
+     - 3.080
+     - 7
+     - 2.52
+     - 5.32 (code 0 to 1)
+
+The frequency rises with every code at each corner. The step next to the
+trimmed code bounds the trimmed error at half its size, 1.26% at fast, which
+is inside the 1.5% of the frequency row. The steps are largest at the low
+codes, where gm1 grows fastest with the current, and they are far from the
+trim at every corner.
 
 Phase noise
 -----------
 
-This section is filled from the CI run and the model.
+These figures are estimates. ngspice has no periodic noise analysis, so the
+phase-noise bench (benches/phase_noise.sp, `make phase-noise CORNER=...`)
+opens the loop between DDA1's output ap and OTA2's input on the schematic,
+holds OTA2's current where the loop gain is exactly 1 at zero phase, and takes
+the noise density Sv at the break from .noise and the phase slope from .ac.
+Leeson's relation then gives L(df) = Sv / A^2 (f0 / (2 Q df))^2 (1 + fc / df),
+with A the carrier's peak at the break from a transient of the same circuit,
+Q = (f0 / 2) |dphi/df| from the phase slope alone, and fc the flicker corner
+of the noise at the break. The bench first checks that the kit's res_high_po
+and an nfet make noise in .noise (the resistor reads 1.00 of 4kTR).
+
+.. list-table::
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Estimate, code 16 (near the trim)
+     - tt
+     - slow
+     - fast
+   * - Carrier (MHz)
+     - 2.014
+     - 1.722
+     - 2.342
+   * - Loaded Q
+     - 0.48
+     - 0.44
+     - 0.53
+   * - Noise at the break (nV/rtHz)
+     - 69.0
+     - 66.2
+     - 73.6
+   * - Flicker corner (kHz)
+     - 4.3
+     - 4.8
+     - 4.2
+   * - L at 10 kHz (dBc/Hz)
+     - -77.9
+     - -78.1
+     - -77.7
+   * - L at 100 kHz (dBc/Hz)
+     - -99.3
+     - -99.6
+     - -99.0
+
+At code 32 the estimate is -73.6 dBc/Hz at 10 kHz and -96.2 dBc/Hz at
+100 kHz at tt. The runs were made on a641b4f, one a corner
+(`signoff sim signoff/siaquad.toml phase_noise --corner NAME`), outside CI.
+An RC loop of this kind has a loaded Q near 0.5, so a receiver that needs a
+lower phase noise than these figures must clean the reference up after it.
+Including the gain slope in Q would lower every figure by 3 to 4 dB, and the
+amplitude loop's own noise and AM-to-PM conversion are not in the estimate.

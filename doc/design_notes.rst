@@ -747,23 +747,61 @@ both show OTA1 and C1 within 0.3% of each other (from Vo1 against x), DDA1
 0.24 degrees short of the transistors' lag, and the transistors with 2.5% second
 harmonic on Vo1 and x 34 mV under its open-loop level, against 0.9% and 22 mV
 in the model. Characterising the blocks at 2.5 MHz instead of 2.0 MHz gave
-2.21%, so the lags are linear in frequency and the rest is the transistors'
-even-order distortion at that corner, which the model's odd compression does
-not carry. The row stays on the pending list at fast.
+2.21%, so the lags are linear in frequency, and fitting OTA2's compression at
+150 mV instead of 200 mV gave 2.07%, so its range is not the cause either. The
+rest is the transistors' even-order distortion at that corner, which the
+model's odd compression does not carry.
+
+Model agreement, fifth version
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A tcltest case of the compression fit (a pure tanh sweep) found the fitted
+range 2.6% long, because the ratio of the fundamental was taken against the
++-20 mV chord rather than the slope. The fit now compares both against their
+own chords. The amplitude loop's envelope is now AC-coupled, as the detector
+is, so x's level shift under large swings no longer reads as amplitude. The
+CI run of a641b4f (model bench, transistor runs of the same netlist) reads:
+
+.. list-table::
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Corner
+     - Code 0 (%)
+     - Code 32 (%)
+     - Code 63 (%)
+   * - tt
+     - -0.45
+     - -0.31
+     - -0.14
+   * - slow
+     - -0.16
+     - -0.14
+     - -0.11
+   * - fast
+     - -0.98
+     - +0.15
+     - +2.07 (miss)
+
+The row stays on the pending list at fast, with the even-order distortion as
+the next thing to model (an even term in OTA2's transfer, from the sweep's
+even part, which is now discarded).
 
 Production trim on the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The trim bench characterises the blocks at the corner (and at 27 C away from
 27 C, side by side), makes the 6-bit search on the model's Vo1, and runs the
-transistors TM-off at the model's pick. Their ratio is the model's error there.
+transistors TM-off at the model's pick. Their ratio to the model is the
+model's error there.
 Every code whose model frequency, corrected by that error, lies within the
 error plus half the largest model step near the pick of 2.00 MHz then runs on
 transistors, and the nearest measured code is kept. The corner's candidates
 run to 31 us, so the one kept gives the trimmed rows without another run.
 Drift from a 27 C trim takes the same path at 27 C and one corner run at the
-27 C code, unless that code has run already. Runs by hand with
-`signoff sim signoff/siaquad.toml trim --corner NAME --out build/signoff/trim_NAME`:
+27 C code, unless that code has run already.
+
+The CI run of a641b4f (trim bench, fifth model version) reads:
 
 .. list-table::
    :header-rows: 1
@@ -771,34 +809,35 @@ Drift from a 27 C trim takes the same path at 27 C and one corner run at the
 
    * - Corner
      - Model pick
-     - Model error at the pick (%)
+     - Transistors over the model at the pick (%)
      - Transistor runs
      - Code kept
      - Frequency (MHz)
-     - Wall time (s)
    * - tt
-     - 14
-     - -0.80
-     - 3
+     - 15
+     - +0.51
+     - 2
      - 15
      - 1.986
-     - 240
    * - slow (and 27 C)
      - 29 (33)
-     - +0.14 (+0.08)
-     - 4
+     - +0.21 (+0.13)
+     - 5
      - 29 (33)
-     - 1.9965
-     - 300
+     - 1.996
    * - fast (and 27 C)
      - 6 (5)
-     - +0.44 (+0.53)
+     - +0.62 (+0.76)
      - 4
      - 7 (6)
-     - 2.0143
-     - 274
+     - 2.014
 
-The tt run above was made with the third model version, the other two with the
-fourth. The search on transistors alone made 7, 14 and 13 runs. At tt the
-kept code 15 reads 1.986 MHz against 2.014 MHz at code 16, so the two are 0.70%
-and 0.72% from the target.
+The search on transistors alone made 7, 14 and 13 runs. At tt the kept code
+15 reads 1.986 MHz against 2.014 MHz at code 16, 0.70% and 0.72% from the
+target. At slow the 27 C code 33 needed one more run at -20 C for the drift.
+
+The clean-clone run of `.ci/run` on a641b4f, with an empty HOME on 8 cores,
+took 997 s: the rows of signoff/siaquad.toml 757 s, its four faults 214 s, and
+the build, the Tcl tests and signoff/dac_array.toml the other 26 s. The model and trim benches each
+characterise the blocks first (about two minutes a corner, and the trim does it
+at 27 C as well, side by side).

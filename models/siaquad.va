@@ -98,8 +98,8 @@ module siaquad(vdd, vss, iref, en, tm, d0, d1, d2, d3, d4, d5, vo1, vo2, fout);
 
     // amplitude loop on the envelope of x. The detector droops between peaks, so
     // its set point is agc_a0 + agc_k / f. The envelope is taken as
-    // (x - x0)^2 + (dx/dt / omega)^2, which has no ripple on a sine, with omega from
-    // x's own rms slope over a longer time.
+    // swing^2 + (dx/dt / omega)^2, which has no ripple on a sine, with swing the
+    // AC part of x and omega from x's own rms slope over a longer time.
     parameter real agc_a0 = 0.12 from (0:inf);
     parameter real agc_k = 4e4;
     parameter real i_floor = 2e-6;

@@ -26,7 +26,7 @@ namespace eval model {
     variable runs 0
 }
 
-# ---------------------------------------------------------------- netlist text
+# netlist text
 
 # Lines of the siaquad subcircuit, continuations joined and comments dropped
 proc model::top_lines {} {
@@ -119,11 +119,10 @@ proc model::rest_subckt {lines} {
     return ".subckt siaquad_rest $ports\n[join $body \n]\n.ends siaquad_rest\n"
 }
 
-# ---------------------------------------------------------------- running ngspice
+# running ngspice
 
-proc model::write_run {folder text {osdi 0}} {
+proc model::write_run {folder text} {
     variable root
-    variable osdi_path
     file mkdir $folder
     set handle [open [file join $folder .spiceinit] w]
     puts $handle "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
@@ -212,7 +211,7 @@ proc model::table {path} {
     return $rows
 }
 
-# ---------------------------------------------------------------- fits
+# fits
 
 # Least squares of y on columns of x (a list of rows), by normal equations
 proc model::least_squares {rows values} {
@@ -261,6 +260,17 @@ proc model::least_squares {rows values} {
         lappend result [expr {$a($i,$n) / $a($i,$i)}]
     }
     return $result
+}
+
+# Parameters NAME_c0 to NAME_c3 of each law, from a dict of name to values at the currents
+proc model::set_laws {parametersVar laws} {
+    upvar 1 $parametersVar p
+    variable currents
+    dict for {name values} $laws {
+        foreach suffix {c0 c1 c2 c3} value [law $currents $values] {
+            dict set p ${name}_$suffix $value
+        }
+    }
 }
 
 # Cubic law in u = ln(I / 10 uA); a quadratic left up to 6% on the lags
@@ -344,7 +354,7 @@ proc model::interpolate_row {rows v} {
     error "model: $v lies outside the sweep"
 }
 
-# ---------------------------------------------------------------- block decks
+# block decks
 
 proc model::deck_head {title header netlist} {
     variable root
@@ -410,7 +420,8 @@ proc model::rest_deck {folder header netlist vdd} {
     append text "alter vxs dc = \$&x_open\nalter vzs dc = \$&x_open\nop\n"
     append text "let vref = v(vref0)\nlet vrefa = v(vrefa0)\nlet vdc = v(vdc0)\n"
     append text "let idda1 = -i(vidda1_0)\nlet idda2 = -i(vidda2_0)\nlet iagc_full = -i(viagc0)\n"
-    append text "print vref vrefa vdc idda1 idda2 iagc_full\n"
+    append text "let iref_level = v(iref0)\n"
+    append text "print vref vrefa vdc idda1 idda2 iagc_full iref_level\n"
     append text "alter vxs acmag = 1\nac lin 1 $f_block $f_block\n"
     append text [print_complex p_xx i(vmx0)]
     append text [print_complex p_zx i(vmz0)]
@@ -603,7 +614,7 @@ proc model::agc_deck {folder header netlist vdd levels frequency} {
     write_run $folder $text
 }
 
-# ---------------------------------------------------------------- parameters
+# parameters
 
 # Pole of a path from its gain and phase at the block frequency: {dc_gain tau}
 proc model::pole {re im} {
@@ -630,7 +641,7 @@ proc model::characterise {work header netlist vdd} {
     set folder [file join $work rest]
     rest_deck $folder $header $netlist $vdd
     set text [finish [start $folder]]
-    set rest [printed $text {r_x x_open vref vrefa vdc idda1 idda2 iagc_full iagc_floor
+    set rest [printed $text {r_x x_open vref vrefa vdc idda1 idda2 iagc_full iagc_floor iref_level
         p_xx_re p_xx_im p_zx_re p_zx_im p_xz_re p_xz_im p_zz_re p_zz_im}]
     set levels $rest
     set folder_t [file join $work tm]
@@ -747,16 +758,8 @@ proc model::characterise {work header netlist vdd} {
         lappend law(c1xz) [expr {$xz_im / $omega}]
         incr k
     }
-    foreach name {gm1 vl1 tau1} values [list $gm $vl $tau] {
-        foreach suffix {c0 c1 c2 c3} value [law $currents $values] {
-            dict set p ${name}_$suffix $value
-        }
-    }
-    foreach name {g1zz c1zz g1xx c1xx g1xz c1xz} {
-        foreach suffix {c0 c1 c2 c3} value [law $currents $law($name)] {
-            dict set p ${name}_$suffix $value
-        }
-    }
+    set_laws p [dict create gm1 $gm vl1 $vl tau1 $tau]
+    set_laws p [array get law {[gc]1*}]
 
     # DDA1: its pairs' range from the open sweep, then the mirror lag, output
     # conductance and capacitance that give the closed DDA's response to x and z1
@@ -819,16 +822,8 @@ proc model::characterise {work header netlist vdd} {
         }
         incr k
     }
-    foreach name {gm2 vl2 tau2} values [list $gm $vl $tau] {
-        foreach suffix {c0 c1 c2 c3} value [law $currents $values] {
-            dict set p ${name}_$suffix $value
-        }
-    }
-    foreach name {g2xx c2xx g2ax c2ax g2aa c2aa g2az c2az} {
-        foreach suffix {c0 c1 c2 c3} value [law $currents $law($name)] {
-            dict set p ${name}_$suffix $value
-        }
-    }
+    set_laws p [dict create gm2 $gm vl2 $vl tau2 $tau]
+    set_laws p [array get law {[gc]2*}]
     set k $nominal
     foreach {name vector} {2xz b_xz 2zx b_zx 2zz b_zz 2za b_za} {
         lassign [complex $integrator $vector$k] re im
@@ -872,6 +867,8 @@ proc model::characterise {work header netlist vdd} {
     dict set p agc_k $slow_part
     dict set p agc_a0 [expr {$a_high - $slow_part / $f_high}]
     dict set p i_floor [dict get $rest iagc_floor]
+    # the bench's 10 uA into IREF, at the level it settles
+    dict set p g_iref [expr {10e-6 / [dict get $rest iref_level]}]
     dict set p i_steer [expr {[dict get $rest iagc_full] - [dict get $rest iagc_floor]}]
     return $p
 }
@@ -910,7 +907,7 @@ proc model::card {p name} {
     return $text
 }
 
-# ---------------------------------------------------------------- oscillator runs
+# oscillator runs
 
 # The bench harness with the model in place of the transistors
 proc model::harness {} {
