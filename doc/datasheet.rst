@@ -350,7 +350,10 @@ Waveforms and spectrum
    Spectrum of VO1 and VO2 in dBc up to the tenth harmonic, from 200 cycles of
    a 140 us record of the model at tt, code 16 (the model's own trim, 2.004
    MHz), made by `make model-spectrum CORNER=tt` on a641b4f. The lines
-   between the harmonics, near -100 dBc, are the model's amplitude loop.
+   between the harmonics, near -100 dBc, are the model's amplitude loop. The
+   model's harmonics run about 40% above the transistors' (THD of VO2 4.1%
+   here, 2.9% on the transistors at code 15), so the THD figures of this
+   datasheet come from the transistors.
 
 Frequency against trim code
 ---------------------------

@@ -787,6 +787,52 @@ The row stays on the pending list at fast, with the even-order distortion as
 the next thing to model (an even term in OTA2's transfer, from the sweep's
 even part, which is now discarded).
 
+Code sweeps and the long record
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+`make model-sweep` runs the model over all 64 codes at tt, slow and fast, each
+with its own card, into build/model/sweep_*.txt. Run once on the tree of
+a641b4f:
+
+.. list-table::
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Corner
+     - Code 0 (MHz)
+     - Code 63 (MHz)
+     - Nearest 2.00 MHz
+     - Step there (%)
+     - Largest step (%)
+   * - tt
+     - 1.280
+     - 2.744
+     - 16
+     - 1.45
+     - 5.91 (code 0 to 1)
+   * - slow
+     - 1.030
+     - 2.400
+     - 29
+     - 0.88
+     - 6.79 (code 0 to 1)
+   * - fast
+     - 1.557
+     - 3.080
+     - 7
+     - 2.52 (over the plan's 2.4%)
+     - 5.32 (code 0 to 1)
+
+Every code step rises. Half the step next to the target bounds the trimmed
+error, 1.26% at fast against the row's 1.5%. The fast step is the trim_step
+miss already listed. `make model-spectrum CORNER=tt` ran the model 140 us at
+its own trim (code 16, 2.004 MHz). Over 200 cycles from 20 us it reads THD
+1.59% on Vo1 and 4.08% on Vo2, against 1.10% and 2.93% on the transistors at
+code 15 in the CI trim. The model's harmonics are about 40% high. Its
+compression is fitted to the fundamental at the loop's swing, not to the
+harmonics, and the difference was not looked into further, so the spectrum in
+the datasheet is the model's and no THD row takes a figure from it.
+
 Production trim on the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
