@@ -783,9 +783,15 @@ CI run of a641b4f (model bench, transistor runs of the same netlist) reads:
      - +0.15
      - +2.07 (miss)
 
-The row stays on the pending list at fast, with the even-order distortion as
-the next thing to model (an even term in OTA2's transfer, from the sweep's
-even part, which is now discarded).
+Moving the model's x down by 12 and 25 mV at fast, code 63 (its R's DC level
+changed by hand in one model run each, 31 us) moved its frequency by only
++0.05% and +0.11%, so the level shift alone does not account for the miss in
+the model as it stands. The blocks are characterised at x's open-loop level;
+at a level 34 mV lower the transistors' pairs could behave otherwise, which
+was not run. The row stays on the pending list at fast, with two things to
+try: the blocks characterised at the level x settles at, and an even term in
+OTA2's transfer from a sweep in which x and ap move as they do in the loop
+(the present sweeps move one input, so their even part is not the loop's).
 
 Code sweeps and the long record
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
