@@ -262,6 +262,28 @@ proc model::least_squares {rows values} {
     return $result
 }
 
+# Rows {v i} of one column of a DC sweep, v counted from origin in the given
+# direction and in rising order, i with the given sign (current into the node
+# by default, where the sweep reads current into the block)
+proc model::sweep_rows {sweep column origin direction {sign -1}} {
+    set rows {}
+    foreach row $sweep {
+        lappend rows [list [expr {$direction * ([lindex $row 0] - $origin)}] [expr {$sign * [lindex $row $column]}]]
+    }
+    if {$direction < 0} {
+        set rows [lreverse $rows]
+    }
+    return $rows
+}
+
+# One OTA at one current: {ln(gm) lag range offset} from its transadmittance
+# at the block frequency and its swept transfer
+proc model::ota_point {re im rows amplitude} {
+    lassign [pole $re $im] gain lag
+    lassign [compression $rows $amplitude] voff slope range
+    return [list [expr {log($gain)}] $lag $range $voff]
+}
+
 # Parameters NAME_c0 to NAME_c3 of each law, from a dict of name to values at the currents
 proc model::set_laws {parametersVar laws} {
     upvar 1 $parametersVar p
@@ -735,14 +757,10 @@ proc model::characterise {work header netlist vdd} {
     foreach current $currents {
         # current into the z1 pins per volt on x is -gm1
         lassign [complex $apf a_zx$k] re im
-        lassign [pole [expr {-$re}] [expr {-$im}]] gain lag
-        lappend gm [expr {log($gain)}]
+        lassign [ota_point [expr {-$re}] [expr {-$im}] [sweep_rows $sweep [expr {$k + 1}] $x0 1] \
+            $amplitude_ota1] log_gm lag range voff
+        lappend gm $log_gm
         lappend tau $lag
-        set rows {}
-        foreach row $sweep {
-            lappend rows [list [expr {[lindex $row 0] - $x0}] [expr {-[lindex $row [expr {$k + 1}]]}]]
-        }
-        lassign [compression $rows $amplitude_ota1] voff slope range
         lappend vl $range
         if {$k == $nominal} {
             dict set p voff1 $voff
@@ -763,10 +781,7 @@ proc model::characterise {work header netlist vdd} {
 
     # DDA1: its pairs' range from the open sweep, then the mirror lag, output
     # conductance and capacitance that give the closed DDA's response to x and z1
-    set rows {}
-    foreach row [lreverse $sweep] {
-        lappend rows [list [expr {$x0 - [lindex $row 0]}] [lindex $row end]]
-    }
+    set rows [sweep_rows $sweep end $x0 -1 1]
     lassign [compression $rows $amplitude_dda1] voff gain range
     dict set p dda1_i [expr {$gain * $range}]
     dict set p dda1_vl $range
@@ -796,17 +811,12 @@ proc model::characterise {work header netlist vdd} {
     }
     set k 0
     foreach current $currents {
-        # current into the x pins per volt on ap is +gm2
+        # current into the x pins per volt on ap is +gm2; the sweep is of ap
         lassign [complex $integrator b_xa$k] re im
-        lassign [pole $re $im] gain lag
-        lappend gm [expr {log($gain)}]
+        lassign [ota_point $re $im [sweep_rows $sweep [expr {$k + 1}] $x0 -1] $amplitude_ota2] \
+            log_gm lag range voff
+        lappend gm $log_gm
         lappend tau $lag
-        # OTA2's current into x against x - ap, from the sweep of ap
-        set rows {}
-        foreach row [lreverse $sweep] {
-            lappend rows [list [expr {$x0 - [lindex $row 0]}] [expr {-[lindex $row [expr {$k + 1}]]}]]
-        }
-        lassign [compression $rows $amplitude_ota2] voff slope range
         lappend vl $range
         if {$k == $nominal} {
             dict set p voff2 $voff
