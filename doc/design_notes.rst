@@ -709,6 +709,14 @@ error at codes 0, 32 and 63 against transistor runs of the same netlist):
    onto ap was the largest single part: the waveforms of the whole circuit
    showed the model's ap 1 degree behind the transistors' before it went in.
 
+Two faults of the bench itself turned up on the way. The model's amplitude
+loop, a pure integrator on a mean-square envelope, rang for 20 us at fast,
+code 63, so the 15 to 18 us window caught x anywhere from 128 to 152 mV. An
+integrator with a zero and an envelope without ripple (x's AC part squared
+plus its slope over omega squared) now settle it in about 10 us. And ngspice
+wrote its gmin-stepping notes into the middle of printed lines, so one run
+lost a figure; the notes now go to their own file.
+
 Model agreement, fourth version
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
