@@ -1,5 +1,5 @@
 Siaquad amplitude loop: reference step at codes 0, 32 and 63
-.param code=0 tm=0
+.param code=0 tm=0 cb=1 rng=0
 .include benches/harness.inc
 
 * The amplitude reference (vrefa above the detector's DC level vdc) is raised by

@@ -1,5 +1,5 @@
 Siaquad oscillator at codes 0 and 63, TM off
-.param code=0 tm=0
+.param code=0 tm=0 cb=1 rng=0
 .include benches/harness.inc
 
 .tran 2n 31u

@@ -1,5 +1,5 @@
 * Bench harness for the whole oscillator: pins, sources and loads
-* Set .param code and tm in the deck before this file is included.
+* Set .param code, tm, cb and rng in the deck before this file is included.
 .include cells/siaquad.spice
 .include cells/dac.spice
 .include build/digital/fout_divider.spice
@@ -24,13 +24,19 @@ rd2 d2_src d2 100
 rd3 d3_src d3 100
 rd4 d4_src d4 100
 rd5 d5_src d5 100
+vcb0 cb0_src 0 {vdd*(floor(cb/1)-2*floor(cb/2))}
+vcb1 cb1_src 0 {vdd*(floor(cb/2)-2*floor(cb/4))}
+vrng rng_src 0 {vdd*rng}
+rcb0 cb0_src cb0 100
+rcb1 cb1_src cb1 100
+rrng rng_src rng 100
 
 * bench current 10 uA through 10 Mohm || 1 pF
 iref 0 iref 10u
 rsrc iref 0 10Meg
 csrc iref 0 1p
 
-xdut vdd 0 iref en tm d0 d1 d2 d3 d4 d5 vo1 vo2 fout siaquad
+xdut vdd 0 iref en tm d0 d1 d2 d3 d4 d5 cb0 cb1 rng vo1 vo2 fout siaquad
 
 * loads
 cvo1 vo1 0 0.2p

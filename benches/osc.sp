@@ -1,5 +1,5 @@
 Siaquad oscillator at code 32, TM off
-.param code=32 tm=0
+.param code=32 tm=0 cb=1 rng=0
 .include benches/harness.inc
 
 .tran 2n 31u

@@ -16,7 +16,7 @@ Siaquad phase-noise estimate: oscillator loop opened at OTA2's VN input, codes 3
 
 .include cells/dac.spice
 
-.subckt open_loop vdd en code=32
+.subckt open_loop vdd en code=32 cb=1 rng=0
 
 * pins through 100 ohm
 rtm tm 0 100
@@ -32,6 +32,9 @@ rd2 d2_src d2 100
 rd3 d3_src d3 100
 rd4 d4_src d4 100
 rd5 d5_src d5 100
+vcb0 cb0 0 {vdd*(floor(cb/1)-2*floor(cb/2))}
+vcb1 cb1 0 {vdd*(floor(cb/2)-2*floor(cb/4))}
+vrng rng 0 {vdd*rng}
 
 * bench current 10 uA through 10 Mohm || 1 pF
 iref 0 iref 10u
@@ -44,8 +47,8 @@ xrail_n vsse en 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 
 xrtop vdde x 0 sky130_fd_pr__res_high_po w=2 l=228.2
 xrbot x vsse 0 sky130_fd_pr__res_high_po w=2 l=113.7
-xc1 z1 0 sky130_fd_pr__cap_mim_m3_1 w=56.6 l=56.6
-xc2 x 0 sky130_fd_pr__cap_mim_m3_1 w=56.6 l=56.6
+xc1 z1 0 vdd cb0 cb1 rng en cap_bank
+xc2 x 0 vdd cb0 cb1 rng en cap_bank
 xclamp_x x enb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xclamp_z z1 enb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

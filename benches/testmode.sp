@@ -1,5 +1,5 @@
 Siaquad test mode: 16 x FOUT with TM on against Vo1 with TM off, code 32
-.param code=32 tm=0
+.param code=32 tm=0 cb=1 rng=0
 .include benches/harness.inc
 
 * The divider's flip-flops miscount in ngspice with the default truncation error

@@ -1,7 +1,7 @@
 * Siaquad top level: loop passives, vref, blocks
 * Decks include this file, cells/dac.spice and the divider netlist built by make.
 
-.subckt siaquad VDD VSS IREF EN TM D0 D1 D2 D3 D4 D5 VO1 VO2 FOUT
+.subckt siaquad VDD VSS IREF EN TM D0 D1 D2 D3 D4 D5 CB0 CB1 RNG VO1 VO2 FOUT
 
 * net names: x (integrator node), VO1 (z1), ap (all-pass output), VO2
 
@@ -14,10 +14,9 @@ xrail_n vsse EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 xrtop vdde x VSS sky130_fd_pr__res_high_po w=2 l=228.2
 xrbot x vsse VSS sky130_fd_pr__res_high_po w=2 l=113.7
 
-* C1 and C2, 6.4 pF each, top plate on the signal
-* k = omega R C2 = 1 at 2.00 MHz, and gm1 = omega C1 = 80 uS at the trimmed code
-xc1 VO1 VSS sky130_fd_pr__cap_mim_m3_1 w=56.6 l=56.6
-xc2 x VSS sky130_fd_pr__cap_mim_m3_1 w=56.6 l=56.6
+* C1 and C2, one bank each, switched together from CB[1:0] and RNG
+xc1 VO1 VSS VDD CB0 CB1 RNG EN cap_bank
+xc2 x VSS VDD CB0 CB1 RNG EN cap_bank
 
 * EN low holds the loop at VSS, so the EN edge starts the oscillator
 xclamp_x x ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -16,9 +16,9 @@
 // a logic pin as a smooth level between 0 and 1
 `define LEVEL(pin) (0.5 * (1.0 + tanh((V(pin, vss) - 0.5 * V(vdd, vss)) / logic_width)))
 
-module siaquad(vdd, vss, iref, en, tm, d0, d1, d2, d3, d4, d5, vo1, vo2, fout);
-    inout vdd, vss, iref, en, tm, d0, d1, d2, d3, d4, d5, vo1, vo2, fout;
-    electrical vdd, vss, iref, en, tm, d0, d1, d2, d3, d4, d5, vo1, vo2, fout;
+module siaquad(vdd, vss, iref, en, tm, d0, d1, d2, d3, d4, d5, cb0, cb1, rng, vo1, vo2, fout);
+    inout vdd, vss, iref, en, tm, d0, d1, d2, d3, d4, d5, cb0, cb1, rng, vo1, vo2, fout;
+    electrical vdd, vss, iref, en, tm, d0, d1, d2, d3, d4, d5, cb0, cb1, rng, vo1, vo2, fout;
     electrical x, ap, ota1, ota2, pair1, out_x, out_z, level, square, slope, envelope_node, agc;
 
     // R with its DC level, C1 and C2 with wire, clamp and coupling loads

@@ -115,7 +115,7 @@ proc model::rest_subckt {lines} {
         }
         lappend body $line
     }
-    set ports "VDD VSS IREF EN TM D0 D1 D2 D3 D4 D5 VO1 VO2 x ap ib1 ib2 iagc idda1 idda2 vref vrefa vdc"
+    set ports "VDD VSS IREF EN TM D0 D1 D2 D3 D4 D5 CB0 CB1 RNG VO1 VO2 x ap ib1 ib2 iagc idda1 idda2 vref vrefa vdc"
     return ".subckt siaquad_rest $ports\n[join $body \n]\n.ends siaquad_rest\n"
 }
 
@@ -396,7 +396,7 @@ proc model::complex {values name} {
 proc model::rest_copy {copy tm pin level} {
     set text "iref$copy 0 iref$copy 10u\nrsrc$copy iref$copy 0 10Meg\ncsrc$copy iref$copy 0 1p\n"
     append text "vtm$copy tm$copy 0 $tm\n"
-    append text "xp$copy vdd 0 iref$copy en tm$copy d0 d1 d2 d3 d4 d5 z$copy vo2_$copy x$copy ap$copy"
+    append text "xp$copy vdd 0 iref$copy en tm$copy d0 d1 d2 d3 d4 d5 cb0 cb1 rng z$copy vo2_$copy x$copy ap$copy"
     append text " ib1_$copy ib2_$copy iagc$copy idda1_$copy idda2_$copy vref$copy vrefa$copy vdc$copy siaquad_rest\n"
     append text "vmx$copy xs x$copy 0\nvmz$copy zs z$copy 0\n"
     foreach net {ib1 ib2 idda1 idda2} {
@@ -416,7 +416,13 @@ proc model::rest_head {folder header netlist vdd} {
     for {set bit 0} {$bit < 6} {incr bit} {
         append text "vd$bit d$bit 0 dc 0\n"
     }
+    append text [bank_sources $vdd]
     return $text
+}
+
+# Bank pins at setting 1 in the 2.00 MHz range
+proc model::bank_sources {vdd {cb 1} {rng 0}} {
+    return "vcb0 cb0 0 dc [expr {$vdd * ($cb & 1)}]\nvcb1 cb1 0 dc [expr {$vdd * (($cb >> 1) & 1)}]\nvrng rng 0 dc [expr {$vdd * $rng}]\n"
 }
 
 # The rest of the top level: levels, DAC codes, loads on x and z1
@@ -615,11 +621,12 @@ proc model::agc_deck {folder header netlist vdd levels frequency} {
     for {set bit 0} {$bit < 6} {incr bit} {
         append text "vd$bit d$bit 0 0\n"
     }
+    append text [bank_sources $vdd]
     set copy 0
     foreach amplitude $amplitudes {
         append text "iref$copy 0 iref$copy 10u\nrsrc$copy iref$copy 0 10Meg\ncsrc$copy iref$copy 0 1p\n"
         append text "vx$copy x$copy 0 sin($x0 $amplitude $frequency)\n"
-        append text "xg$copy vdd 0 iref$copy en tm d0 d1 d2 d3 d4 d5 zs vo2_$copy x$copy ap$copy"
+        append text "xg$copy vdd 0 iref$copy en tm d0 d1 d2 d3 d4 d5 cb0 cb1 rng zs vo2_$copy x$copy ap$copy"
         append text " ib1_$copy ib2_$copy iagc$copy idda1_$copy idda2_$copy vref$copy vrefa$copy vdc$copy siaquad_rest\n"
         foreach net {ib1 ib2 iagc idda1 idda2} {
             append text "v${net}_$copy ${net}_$copy 0 $pin\n"
@@ -943,21 +950,21 @@ proc model::harness {} {
     return [join $lines \n]
 }
 
-proc model::model_run {folder card vdd code stop {tm 0} {step 2n}} {
+proc model::model_run {folder card vdd code stop {tm 0} {step 2n} {cb 1} {rng 0}} {
     variable osdi
     if {![file exists $osdi]} {
         error "model: $osdi is not built (make model)"
     }
-    set text "Siaquad model at code $code\n.param vdd=$vdd code=$code tm=$tm\n[harness]\n$card"
+    set text "Siaquad model at code $code\n.param vdd=$vdd code=$code tm=$tm cb=$cb rng=$rng\n[harness]\n$card"
     append text ".tran $step $stop\n.control\npre_osdi $osdi\nset wr_singlescale\nset wr_vecnames\n"
     append text "save v(vo1) v(vo2)\nrun\nwrdata wave.txt v(vo1) v(vo2)\n.endc\n.end\n"
     write_run $folder $text
     return [start $folder $stop]
 }
 
-proc model::transistor_run {folder header netlist code stop {signals v(vo1)} {tm 0}} {
+proc model::transistor_run {folder header netlist code stop {signals v(vo1)} {tm 0} {cb 1} {rng 0}} {
     variable root
-    set text "Siaquad at code $code\n.include $header\n.include $netlist\n.param code=$code tm=$tm\n"
+    set text "Siaquad at code $code\n.include $header\n.include $netlist\n.param code=$code tm=$tm cb=$cb rng=$rng\n"
     append text ".include [file join $root benches harness.inc]\n.tran 2n $stop\n"
     append text ".control\nset wr_singlescale\nset wr_vecnames\nsave $signals\nrun\nwrdata wave.txt $signals\n.endc\n.end\n"
     write_run $folder $text
