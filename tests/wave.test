@@ -94,4 +94,57 @@ test missing-column-fails {an absent signal is refused} -body {
     wave::column $pair v(fout)
 } -returnCodes error -match glob -result {*no column*}
 
+# 2.00 MHz sines around 0.6 V with a given envelope, 10 ns samples from 0 to 20 us
+proc enveloped {shape} {
+    set times {}
+    set values {}
+    for {set k 0} {$k <= 2000} {incr k} {
+        set t [expr {$k * 10e-9}]
+        lappend times $t
+        lappend values [expr {0.6 + [apply $shape $t] * sin(2 * acos(-1) * 2.0e6 * $t)}]
+    }
+    return [list $times $values]
+}
+
+# 2.5 times overshoot held to 3 us, then a 1 us decay: within 10% from 5.71 us
+set overshoot {{t} {expr {$t < 3e-6 ? 0.25 * min($t / 1e-6, 1.0) : 0.1 + 0.15 * exp(-($t - 3e-6) / 1e-6)}}}
+# rising from below with a 1 us time constant: within 10% from 2.30 us
+set rising {{t} {expr {0.1 * (1.0 - exp(-$t / 1e-6))}}}
+
+test settling-overshoot {an overshoot settles where its decay enters the band} -body {
+    lassign [enveloped $overshoot] t v
+    lassign [wave::settling $t $v 0.6 0.0 15e-6] time swing
+    list [expr {$time > 5.2e-6 && $time < 6.3e-6}] [expr {abs($swing - 0.1) < 0.002}]
+} -result {1 1}
+
+test settling-from-below {a rising envelope settles at 2.3 us, not at its first cycle} -body {
+    lassign [enveloped $rising] t v
+    lassign [wave::settling $t $v 0.6 0.0 15e-6] time
+    expr {$time > 1.8e-6 && $time < 2.9e-6}
+} -result 1
+
+test settling-band {a wider band settles earlier} -body {
+    lassign [enveloped $overshoot] t v
+    lassign [wave::settling $t $v 0.6 0.0 15e-6 0.1] narrow
+    lassign [wave::settling $t $v 0.6 0.0 15e-6 0.3] wide
+    expr {$wide < $narrow - 0.5e-6}
+} -result 1
+
+test settling-from-enable {the time counts from the enable edge} -body {
+    lassign [enveloped $rising] t v
+    lassign [wave::settling $t $v 0.6 0.0 15e-6] from_zero
+    lassign [wave::settling $t $v 0.6 1e-6 15e-6] from_one
+    expr {abs(($from_zero - $from_one) - 1e-6) < 1e-9}
+} -result 1
+
+test settling-unsettled-fails {an envelope still growing at the end of the record is refused} -body {
+    lassign [enveloped {{t} {expr {0.01 * exp($t / 4e-6)}}}] t v
+    wave::settling $t $v 0.6 0.0 15e-6
+} -returnCodes error -match glob -result {*outside*}
+
+test settling-short-fails {too few settled cycles are refused} -body {
+    lassign [enveloped $rising] t v
+    wave::settling $t $v 0.6 0.0 19e-6
+} -returnCodes error -match glob -result {*whole cycles*}
+
 cleanupTests

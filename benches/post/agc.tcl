@@ -11,21 +11,6 @@ proc mean {values} {
     return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
 }
 
-# Half the peak-to-peak swing of each cycle, stamped at the cycle's end
-proc envelope {times values} {
-    set level [mean $values]
-    set result {}
-    set previous {}
-    foreach crossing [wave::rising $times $values $level] {
-        if {$previous ne {}} {
-            lassign [wave::window $times $values $previous $crossing] cycle_times cycle_values
-            lappend result $crossing [expr {([tcl::mathfunc::max {*}$cycle_values] - [tcl::mathfunc::min {*}$cycle_values]) / 2.0}]
-        }
-        set previous $crossing
-    }
-    return $result
-}
-
 proc between {pairs start stop} {
     set values {}
     foreach {time value} $pairs {
@@ -55,7 +40,7 @@ if {[catch {
         lassign [wave::window $times $reference {*}$after] - reference_after
         set step_pct [expr {100.0 * ([mean $reference_after] / [mean $reference_before] - 1.0)}]
 
-        set pairs [envelope $times $vo2]
+        set pairs [wave::envelope $times $vo2 [mean $vo2]]
         set level_before [mean [between $pairs {*}$before]]
         set level_after [mean [between $pairs {*}$after]]
         set change [expr {$level_after - $level_before}]

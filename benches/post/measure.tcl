@@ -21,6 +21,9 @@ if {[catch {
     if {"startup_us" in [dict get $options -figures]} {
         dict set result startup_us [startup_us $result [dict get $options -enable]]
     }
+    if {"settle_us" in [dict get $options -figures]} {
+        dict set result settle_us [settle_us $result [dict get $options -enable] [dict get $options -start]]
+    }
     foreach figure [dict get $options -figures] {
         puts [format "%s = %.6g" $figure [dict get $result $figure]]
     }

@@ -61,3 +61,19 @@ proc startup_us {result enable} {
     }
     return [expr {($settled_at - $enable) * 1e6}]
 }
+
+# Time from the EN edge until the envelope of both outputs stays within 10% of
+# its settled value, each output crossing its own mean over the settled window
+proc settle_us {result enable start} {
+    set data [dict get $result data]
+    set times [wave::column $data time]
+    set settled_at $enable
+    foreach name {v(vo1) v(vo2)} {
+        set values [wave::column $data $name]
+        lassign [wave::window $times $values $start [lindex $times end]] - window
+        set level [expr {[tcl::mathop::+ {*}$window] / double([llength $window])}]
+        lassign [wave::settling $times $values $level $enable $start] time
+        set settled_at [expr {max($settled_at, $enable + $time)}]
+    }
+    return [expr {($settled_at - $enable) * 1e6}]
+}

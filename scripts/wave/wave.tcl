@@ -220,3 +220,58 @@ proc wave::nearest {target pairs} {
     }
     return $pick
 }
+
+# Half the peak-to-peak swing of each cycle between rising crossings of a level,
+# as a flat list {cycle_end swing ...}
+proc wave::envelope {times values level} {
+    set result {}
+    set previous {}
+    foreach crossing [rising $times $values $level] {
+        if {$previous ne {}} {
+            lassign [window $times $values $previous $crossing] - cycle_values
+            lappend result $crossing [expr {([tcl::mathfunc::max {*}$cycle_values] - [tcl::mathfunc::min {*}$cycle_values]) / 2.0}]
+        }
+        set previous $crossing
+    }
+    return $result
+}
+
+# Time from a start (the EN edge) until every later cycle's swing stays within a
+# band around the mean swing of the cycles that end after settled_from. Returns
+# {time settled_swing}. A record whose last cycle is still outside the band fails.
+proc wave::settling {times values level start settled_from {band 0.1}} {
+    set pairs [envelope $times $values $level]
+    set settled {}
+    foreach {end swing} $pairs {
+        if {$end > $settled_from} {
+            lappend settled $swing
+        }
+    }
+    if {[llength $settled] < 4} {
+        error "wave: only [llength $settled] whole cycles after $settled_from, need 4"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$settled] / double([llength $settled])}]
+    # the first crossing after start opens the first cycle that can be judged
+    set first {}
+    foreach crossing [rising $times $values $level] {
+        if {$crossing >= $start} {
+            set first $crossing
+            break
+        }
+    }
+    set since $first
+    set last_end {}
+    foreach {end swing} $pairs {
+        if {$end <= $start} {
+            continue
+        }
+        if {abs($swing - $mean) > $band * $mean} {
+            set since $end
+        }
+        set last_end $end
+    }
+    if {$since eq $last_end} {
+        error "wave: the last cycle still lies outside [expr {100 * $band}]% of the settled swing"
+    }
+    return [list [expr {$since - $start}] $mean]
+}
