@@ -1,22 +1,32 @@
-# Production trim: successive search on the model, transistors at the codes within its bound
+# Production trim in both ranges: coarse setting and successive search on the model,
+# then the transistors at the codes within its bound
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. scripts]
 package require model
+source [file join [file dirname [file normalize [info script]]] post oscillator.tcl]
 
 set root [pwd]
 set work $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 set corner_temp $env(SIGNOFF_TEMP)
-set target 2.0e6
+set enable 1e-6
 
 # The tester searches on FOUT's period with TM on. FOUT is 16 periods of Vo1 (the
 # testmode row holds it there), so we search on the model's Vo1 and run the
 # transistors TM off, where a run costs about a quarter of a TM-on one.
-# Every run counts whole cycles from 15 us. Candidates at the corner run to 31 us,
-# so that the one kept gives the trimmed rows; the 27 C ones stop at 18 us.
-set start 15e-6
-set room_stop 18e-6
-set final_stop 31e-6
+# Candidates at the corner run long enough that the one kept gives the trimmed
+# rows; the 27 C runs, the neighbours and the ratio run stop early. Frequencies
+# count whole cycles from start, the rows' figures from settled. The 1.00 MHz
+# range runs twice as long at twice the step.
+set ranges {
+    0 {target 2.0e6 step 2n start 15e-6 settled 20e-6 stop 31e-6 short 18e-6 suffix ""}
+    1 {target 1.0e6 step 4n start 26e-6 settled 30e-6 stop 50e-6 short 36e-6 suffix _1m}
+}
 set transistor_runs 0
+
+proc range_value {range name} {
+    global ranges
+    return [dict get $ranges $range $name]
+}
 
 # header with the temperature replaced, for the 27 C trim
 proc header_at {temp} {
@@ -55,31 +65,50 @@ proc harness_text {} {
     return $text
 }
 
-# Model frequencies of several codes, side by side
-proc model_frequencies {key codes} {
-    global work vdd cards start final_stop
+# Model frequencies of several codes at one setting, side by side
+proc model_frequencies {key range setting codes} {
+    global work vdd cards
     set channels {}
     foreach code $codes {
-        dict set channels $code [model::model_run [file join $work $key model_code$code] \
-            [dict get $cards $key] $vdd $code $final_stop]
+        dict set channels $code [model::model_run [file join $work $key r$range model_cb${setting}_code$code] \
+            [dict get $cards $key] $vdd $code [range_value $range stop] 0 [range_value $range step] $setting $range]
     }
     set result {}
     dict for {code channel} $channels {
-        dict set result $code [model::frequency [model::finish $channel wave.txt] $start]
+        dict set result $code [model::frequency [model::finish $channel wave.txt] [range_value $range start]]
     }
     return $result
 }
 
+# Coarse rule on the model: codes 0 and 63 at every setting
+proc model_setting {key range} {
+    global work vdd cards
+    set channels {}
+    foreach setting {0 1 2 3} {
+        foreach code {0 63} {
+            dict set channels $setting $code [model::model_run [file join $work $key r$range model_cb${setting}_code$code] \
+                [dict get $cards $key] $vdd $code [range_value $range stop] 0 [range_value $range step] $setting $range]
+        }
+    }
+    set ends {}
+    dict for {setting codes} $channels {
+        foreach code {0 63} {
+            set frequency [model::frequency [model::finish [dict get $codes $code] wave.txt] [range_value $range start]]
+            dict lappend ends $setting $frequency
+            puts [format "model_%s%s_cb%d_code%d_mhz = %.6g" $key [range_value $range suffix] $setting $code [expr {$frequency / 1e6}]]
+        }
+    }
+    return [model::coarse_setting $ends [range_value $range target]]
+}
+
 # 6-bit successive search on the model: keep a bit while the frequency stays at or under target
-proc model_search {key} {
-    global target
+proc model_search {key range setting} {
+    set target [range_value $range target]
     set code 0
-    set seen {}
     for {set bit 5} {$bit >= 0} {incr bit -1} {
         set trial [expr {$code | (1 << $bit)}]
-        set frequency [dict get [model_frequencies $key $trial] $trial]
-        dict set seen $trial $frequency
-        puts [format "model_%s_code%d_mhz = %.6g" $key $trial [expr {$frequency / 1e6}]]
+        set frequency [dict get [model_frequencies $key $range $setting $trial] $trial]
+        puts [format "model_%s%s_code%d_mhz = %.6g" $key [range_value $range suffix] $trial [expr {$frequency / 1e6}]]
         if {$frequency <= $target} {
             set code $trial
         }
@@ -87,36 +116,59 @@ proc model_search {key} {
     return $code
 }
 
-# Transistor runs of several codes, side by side: key -> code -> {channel stop}
-proc transistor_start {key codes} {
-    global work env headers transistor_runs final_stop room_stop
-    set stop [expr {$key eq "corner" ? $final_stop : $room_stop}]
-    set signals [expr {$key eq "corner" ? "v(vo1) v(vo2)" : "v(vo1)"}]
-    set channels {}
-    foreach code $codes {
+# Transistor runs, side by side: a list of {key range setting code length}, where
+# length is stop (corner candidates, with both outputs saved) or short.
+# Returns run -> {channel folder}.
+proc transistor_start {runs} {
+    global work env headers transistor_runs
+    set started {}
+    foreach run $runs {
+        lassign $run key range setting code length
         incr transistor_runs
-        dict set channels $code [model::transistor_run [file join $work $key transistor_code$code] \
-            [dict get $headers $key] $env(SIGNOFF_NETLIST) $code $stop $signals]
+        set signals [expr {$length eq "stop" ? "v(vo1) v(vo2)" : "v(vo1)"}]
+        set folder [file join $work $key r$range transistor_cb${setting}_code${code}_$length]
+        set channel [model::transistor_run $folder [dict get $headers $key] $env(SIGNOFF_NETLIST) \
+            $code [range_value $range $length] $signals 0 $setting $range [range_value $range step]]
+        dict set started $run [list $channel $folder]
     }
-    return $channels
+    return $started
 }
 
-proc transistor_finish {key channels} {
-    global measured start
-    dict for {code channel} $channels {
-        set frequency [model::frequency [model::finish $channel wave.txt] $start]
-        dict set measured $key $code $frequency
-        puts [format "transistor_%s_code%d_mhz = %.6g" $key $code [expr {$frequency / 1e6}]]
+# measured: key -> range -> setting -> code -> frequency; records: the long runs' files
+proc transistor_finish {started} {
+    global measured records
+    dict for {run pair} $started {
+        lassign $run key range setting code length
+        lassign $pair channel folder
+        set frequency [model::frequency [model::finish $channel wave.txt] [range_value $range start]]
+        if {$length eq "stop"} {
+            dict set records $key $range $setting $code [file join $folder wave.txt]
+        }
+        if {![dict exists $measured $key $range $setting $code] || $length eq "stop"} {
+            dict set measured $key $range $setting $code $frequency
+        }
+        puts [format "transistor_%s%s_cb%d_code%d_mhz = %.6g" $key [range_value $range suffix] $setting $code [expr {$frequency / 1e6}]]
     }
+}
+
+proc run_and_finish {runs} {
+    transistor_finish [transistor_start $runs]
+}
+
+proc frequency_of {key range setting code} {
+    global measured
+    return [dict get $measured $key $range $setting $code]
 }
 
 set harness [harness_text]
 
 if {[catch {
-    # trims: the corner itself and, away from 27 C, the same die trimmed at 27 C
+    # cases: both ranges at the corner, and away from 27 C the 2.00 MHz trim at 27 C for the drift
     set headers [dict create corner [header_at $corner_temp]]
+    set cases {{corner 0} {corner 1}}
     if {$corner_temp != 27} {
         dict set headers room [header_at 27]
+        lappend cases {room 0}
     }
 
     # model parameters from the blocks at each temperature, side by side
@@ -138,81 +190,137 @@ if {[catch {
         close $handle
     }
 
-    # model search, then the transistors at the pick give the model's error there
+    # coarse setting and search on the model, then the transistors at each pick
     set measured {}
+    set records {}
     set picks {}
     set first {}
-    dict for {key header} $headers {
-        dict set picks $key [model_search $key]
-        puts "model_${key}_pick = [dict get $picks $key]"
-        dict set first $key [transistor_start $key [dict get $picks $key]]
+    foreach case $cases {
+        lassign $case key range
+        set setting [model_setting $key $range]
+        set code [model_search $key $range $setting]
+        dict set picks $case [list $setting $code]
+        puts "model_${key}[range_value $range suffix]_setting = $setting"
+        puts "model_${key}[range_value $range suffix]_code = $code"
+        lappend first [list $key $range $setting $code [expr {$key eq "corner" ? "stop" : "short"}]]
     }
-    dict for {key channels} $first {
-        transistor_finish $key $channels
-    }
+    run_and_finish $first
 
     # The bound is the model's error at the pick plus half the largest model step
     # around it. Every code whose model frequency lies within it of the target runs.
     set second {}
-    dict for {key header} $headers {
-        set pick [dict get $picks $key]
+    set errors {}
+    foreach case $cases {
+        lassign $case key range
+        lassign [dict get $picks $case] setting pick
+        set target [range_value $range target]
         set near {}
         for {set code [expr {max($pick - 4, 0)}]} {$code <= min($pick + 4, 63)} {incr code} {
             lappend near $code
         }
-        set model_f [model_frequencies $key $near]
-        set error [expr {[dict get $measured $key $pick] / [dict get $model_f $pick] - 1.0}]
+        set model_f [model_frequencies $key $range $setting $near]
+        set error [expr {[frequency_of $key $range $setting $pick] / [dict get $model_f $pick] - 1.0}]
+        dict set errors $case $error
         set step 0.0
         foreach code [lrange $near 1 end] {
             set step [expr {max($step, abs([dict get $model_f $code] / [dict get $model_f [expr {$code - 1}]] - 1.0))}]
         }
         set bound [expr {abs($error) + 0.5 * $step}]
-        puts [format "model_%s_error_pct = %.4g" $key [expr {100.0 * $error}]]
-        puts [format "bound_%s_pct = %.4g" $key [expr {100.0 * $bound}]]
-        set candidates {}
+        set suffix [range_value $range suffix]
+        puts [format "model_%s%s_error_pct = %.4g" $key $suffix [expr {100.0 * $error}]]
+        puts [format "bound_%s%s_pct = %.4g" $key $suffix [expr {100.0 * $bound}]]
+        set candidates 0
         foreach code $near {
             set corrected [expr {[dict get $model_f $code] * (1.0 + $error)}]
-            if {abs($corrected / $target - 1.0) <= $bound && ![dict exists $measured $key $code]} {
-                lappend candidates $code
+            if {abs($corrected / $target - 1.0) <= $bound && ![dict exists $measured $key $range $setting $code]} {
+                lappend second [list $key $range $setting $code [expr {$key eq "corner" ? "stop" : "short"}]]
+                incr candidates
             }
         }
-        puts "candidates_$key = [llength $candidates]"
-        dict set second $key [transistor_start $key $candidates]
+        puts "candidates_$key$suffix = $candidates"
     }
-    dict for {key channels} $second {
-        transistor_finish $key $channels
+    run_and_finish $second
+
+    # nearest measured code in each case
+    set trims {}
+    foreach case $cases {
+        lassign $case key range
+        set setting [lindex [dict get $picks $case] 0]
+        set code [wave::nearest [range_value $range target] [dict get $measured $key $range $setting]]
+        dict set trims $case [list $setting $code]
+        puts "trim_$key[range_value $range suffix]_setting = $setting"
+        puts "trim_$key[range_value $range suffix]_code = $code"
     }
 
-    # nearest measured code at each temperature
-    set trimmed {}
-    dict for {key header} $headers {
-        dict set trimmed $key [wave::nearest $target [dict get $measured $key]]
-    }
-    set pick [dict get $trimmed corner]
-    puts "trim_code = $pick"
-
-    # drift at the corner temperature with the code trimmed at 27 C
-    if {[dict exists $headers room]} {
-        set room_code [dict get $trimmed room]
-        puts "room_code = $room_code"
-        if {![dict exists $measured corner $room_code]} {
-            transistor_finish corner [transistor_start corner $room_code]
+    # neighbours of each kept code at the corner, the other range at the 2.00 MHz
+    # trim, and the 27 C trim at the corner temperature
+    set third {}
+    foreach range {0 1} {
+        lassign [dict get $trims [list corner $range]] setting code
+        foreach neighbour [list [expr {$code - 1}] [expr {$code + 1}]] {
+            if {$neighbour >= 0 && $neighbour <= 63 && ![dict exists $measured corner $range $setting $neighbour]} {
+                lappend third [list corner $range $setting $neighbour short]
+            }
         }
-        set drift [expr {100.0 * ([dict get $measured corner $room_code] / [dict get $measured room $room_code] - 1.0)}]
+    }
+    lassign [dict get $trims {corner 0}] setting code
+    if {![dict exists $measured corner 1 $setting $code]} {
+        lappend third [list corner 1 $setting $code short]
+    }
+    if {[dict exists $trims {room 0}]} {
+        lassign [dict get $trims {room 0}] room_setting room_code
+        if {![dict exists $measured corner 0 $room_setting $room_code]} {
+            lappend third [list corner 0 $room_setting $room_code short]
+        }
+    }
+    run_and_finish $third
+
+    # step between each kept code and its neighbours, and the model's error at each pick
+    foreach range {0 1} {
+        lassign [dict get $trims [list corner $range]] setting code
+        set kept [frequency_of corner $range $setting $code]
+        set step 0.0
+        foreach neighbour [list [expr {$code - 1}] [expr {$code + 1}]] {
+            if {$neighbour >= 0 && $neighbour <= 63} {
+                set step [expr {max($step, abs([frequency_of corner $range $setting $neighbour] / $kept - 1.0))}]
+            }
+        }
+        set suffix [range_value $range suffix]
+        puts [format "step%s_pct = %.4g" $suffix [expr {100.0 * $step}]]
+        puts [format "model_error%s_pct = %.4g" $suffix [expr {100.0 * [dict get $errors [list corner $range]]}]]
+    }
+
+    # ratio of the ranges at the 2.00 MHz trim
+    lassign [dict get $trims {corner 0}] setting code
+    puts [format "range_ratio = %.5f" [expr {[frequency_of corner 1 $setting $code] / [frequency_of corner 0 $setting $code]}]]
+
+    # drift at the corner temperature with the 2.00 MHz trim kept at 27 C
+    if {[dict exists $trims {room 0}]} {
+        lassign [dict get $trims {room 0}] room_setting room_code
+        set drift [expr {100.0 * ([frequency_of corner 0 $room_setting $room_code] / [frequency_of room 0 $room_setting $room_code] - 1.0)}]
     } else {
         set drift 0.0
     }
     puts [format "drift_pct = %.4g" $drift]
 
-    # trimmed figures from the kept run at the corner
+    # trimmed figures from the kept runs at the corner
     dict for {path text} [harness_text] {
         if {$text ne [dict get $harness $path]} {
             error "$path changed during the trim, so its runs are not of one circuit"
         }
     }
-    set figures f_mhz,phase_error_deg,thd_vo1_pct,thd_vo2_pct,amplitude_ratio,startup_us,amplitude_mv
-    set record [file join $work corner transistor_code$pick wave.txt]
-    puts [exec tclsh [file join $root benches post measure.tcl] $record -figures $figures]
+    foreach range {0 1} {
+        lassign [dict get $trims [list corner $range]] setting code
+        set result [settled_figures [dict get $records corner $range $setting $code] [range_value $range settled]]
+        dict set result startup_us [startup_us $result $enable]
+        dict set result settle_us [settle_us $result $enable [range_value $range settled]]
+        set suffix [range_value $range suffix]
+        foreach {figure name unit} {f_mhz f _mhz phase_error_deg phase_error _deg thd_vo1_pct thd_vo1 _pct
+                thd_vo2_pct thd_vo2 _pct amplitude_ratio amplitude_ratio {} startup_us startup _us
+                settle_us settle _us amplitude_mv amplitude _mv} {
+            puts [format "%s%s%s = %.6g" $name $suffix $unit [dict get $result $figure]]
+        }
+    }
     puts "transistor_runs = $transistor_runs"
 } message]} {
     puts stderr "trim: $message"

@@ -924,6 +924,28 @@ proc model::card {p name} {
     return $text
 }
 
+# The coarse rule: the setting whose geometric middle sqrt(f(0) f(63)) lies nearest
+# the range's frequency, from a dict of setting to {f0 f63}
+proc model::coarse_setting {ends target} {
+    if {[dict size $ends] == 0} {
+        error "model: no setting to choose from"
+    }
+    set kept {}
+    dict for {setting pair} $ends {
+        if {[llength $pair] != 2 || ![string is double -strict [lindex $pair 0]]
+                || ![string is double -strict [lindex $pair 1]] || min([lindex $pair 0], [lindex $pair 1]) <= 0} {
+            error "model: setting $setting has no frequency pair ($pair)"
+        }
+        lassign $pair f0 f63
+        set distance [expr {abs(log(sqrt($f0 * $f63) / $target))}]
+        if {$kept eq {} || $distance < $best} {
+            set kept $setting
+            set best $distance
+        }
+    }
+    return $kept
+}
+
 # oscillator runs
 
 # The bench harness with the model in place of the transistors
@@ -962,10 +984,10 @@ proc model::model_run {folder card vdd code stop {tm 0} {step 2n} {cb 1} {rng 0}
     return [start $folder $stop]
 }
 
-proc model::transistor_run {folder header netlist code stop {signals v(vo1)} {tm 0} {cb 1} {rng 0}} {
+proc model::transistor_run {folder header netlist code stop {signals v(vo1)} {tm 0} {cb 1} {rng 0} {step 2n}} {
     variable root
     set text "Siaquad at code $code\n.include $header\n.include $netlist\n.param code=$code tm=$tm cb=$cb rng=$rng\n"
-    append text ".include [file join $root benches harness.inc]\n.tran 2n $stop\n"
+    append text ".include [file join $root benches harness.inc]\n.tran $step $stop\n"
     append text ".control\nset wr_singlescale\nset wr_vecnames\nsave $signals\nrun\nwrdata wave.txt $signals\n.endc\n.end\n"
     write_run $folder $text
     return [start $folder $stop]
