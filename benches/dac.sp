@@ -10,9 +10,9 @@ iref vdd_bench irefd dc 7.5u
 rref vdd_bench irefd 10meg
 cref vdd_bench irefd 1p
 
-* Outputs at the pfet diode level of the receiving blocks (1.2 V at tt, code 32)
-vout1 iout1 0 1.2
-vout2 iout2 0 1.2
+* Outputs at the pfet diode level of the receiving blocks (1.28 and 1.30 V at tt, code 32)
+vout1 iout1 0 1.28
+vout2 iout2 0 1.3
 
 * Logic through 100 ohm with 2 ns edges
 ven en_src 0 dc {vdd} pulse(0 {vdd} 0 2n 2n 1 2)

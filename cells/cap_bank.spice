@@ -10,19 +10,27 @@
 xenp enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xenn enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* fixed part, 2.00 MHz range
+* fixed part, 2.00 MHz range, 5.26 pF
 xcf TOP VSS sky130_fd_pr__cap_mim_m3_1 w=51.1 l=51.1
 
 * coarse units: C_U on CB0, 2 C_U on CB1
-xcu1 TOP bu1 sky130_fd_pr__cap_mim_m3_1 w=19.75 l=19.75
-xcu2a TOP bu2 sky130_fd_pr__cap_mim_m3_1 w=19.75 l=19.75
-xcu2b TOP bu2 sky130_fd_pr__cap_mim_m3_1 w=19.75 l=19.75
+* C_U (0.82 pF) is sized against what the loop sees on the node at setting 0: the
+* fixed MIM and about 0.9 pF that does not switch (pins, gates, wire and the OTAs'
+* lag, fitted to the oscillator's frequencies at the four settings at tt). That gives
+* steps of 13.0%, 11.6% and 10.4% at tt. The fixed load does not follow the MIM
+* corner, so the first step grows to about 13.5% at slow and the last falls to about
+* 10.1% at fast.
+xcu1 TOP bu1 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcu2a TOP bu2 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcu2b TOP bu2 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* 1.00 MHz copy: fixed part plus the fixed pin and gate load, and the same units
-xrf TOP brf sky130_fd_pr__cap_mim_m3_1 w=55.8 l=55.8
-xru1 TOP bru1 sky130_fd_pr__cap_mim_m3_1 w=19.75 l=19.75
-xru2a TOP bru2 sky130_fd_pr__cap_mim_m3_1 w=19.75 l=19.75
-xru2b TOP bru2 sky130_fd_pr__cap_mim_m3_1 w=19.75 l=19.75
+* 1.00 MHz copy: fixed part plus the load that does not switch, and the same units
+* The fixed part (6.18 pF) puts RNG high at 0.499 to 0.502 of RNG low at code 32 at
+* tt over the four settings.
+xrf TOP brf sky130_fd_pr__cap_mim_m3_1 w=55.4 l=55.4
+xru1 TOP bru1 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xru2a TOP bru2 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xru2b TOP bru2 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * switch gates: select bit or not EN
 * NOR2 then inverter for the plain bits
@@ -67,12 +75,13 @@ xia2p gru2 nru2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 xia2n gru2 nru2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * switches, width in step with the capacitance they carry
-* The copy's fixed part at 1 MHz sets the size: about 50 ohm keeps its real part
-* under 2 mrad.
-xsu1 bu1 gu1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsu2 bu2 gu2 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* About 875 ohm um at slow, so omega R_on C is near 1.5 mrad for the units at 2 MHz
+* and for the copy's fixed part (35 ohm) at 1 MHz, against 2 mrad. Off at ff, 85 C
+* each leaks about 12 pA per um of width at 0.6 V.
+xsu1 bu1 gu1 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsu2 bu2 gu2 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xsrf brf grf VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=0.15 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xsru1 bru1 gru1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsru2 bru2 gru2 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsru1 bru1 gru1 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsru2 bru2 gru2 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 .ends cap_bank

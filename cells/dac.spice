@@ -1,20 +1,21 @@
-* 6-bit current-steering trim DAC with cascoded I_B1 and 0.375 x I_B1 sinks
+* 6-bit current-steering fine trim DAC with cascoded I_B1 and 0.375 x I_B1 sinks
 .subckt dac VDD VSS IREFD D0 D1 D2 D3 D4 D5 IOUT1 IOUT2 EN
 
 * Reference, 7.5 uA in from the bias block at tt. The pin is the cascode gate
 * VCAS, and R drops it by about 0.33 V to the unit gate VBN. A longer R (0.6 V)
 * left the bias block's feed pfet 130 mV of headroom at slow.
-* 16 reference units give 0.47 uA a unit, 18 uA out at code 32 and 33 uA at code 63.
+* 17 reference units give 0.44 uA a unit. With the output mirror at one half,
+* I_B1 runs from 6.5 uA at code 0 to 20.5 uA at code 63 (29 base units).
 xres IREFD VBN VSS sky130_fd_pr__res_high_po w=0.35 l=44
-xrefcas VBN IREFD REFD VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
-xref REFD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
+xrefcas VBN IREFD REFD VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=17
+xref REFD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=17
 
 * Unit array
 xarray DBASE DB0 DB1 DB2 DB3 DB4 DB5 VBN VSS dac_array
 
 * Array cascodes. One W=1 L=1 per unit, as in the reference, so every unit
 * drain sits at REFD. The base count must follow the array's base.
-xcasbase SUM IREFD DBASE VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7
+xcasbase SUM IREFD DBASE VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=29
 xcas0 C0 IREFD DB0 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 xcas1 C1 IREFD DB1 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
 xcas2 C2 IREFD DB2 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
@@ -67,18 +68,28 @@ xpp5 DP5 DN5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd
 xsum SUM SUM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4
 xdump DUMP DUMP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4
 
-* Copy of I_B1 into the output mirror
+* Copy of the summed current into the output mirror
 xcopy NGATE SUM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4
 
-* Output mirror diode, cascoded at VCAS like the outputs
+* Output mirror diode of eight units against four on IOUT1, cascoded at VCAS like
+* the outputs. The copy carries the whole summed current, so the mirror gate charges
+* quickly after EN.
 xdiodecas_1 NGATE IREFD NDRAIN VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdiodecas_2 NGATE IREFD NDRAIN VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdiodecas_3 NGATE IREFD NDRAIN VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdiodecas_4 NGATE IREFD NDRAIN VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdiodecas_5 NGATE IREFD NDRAIN VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdiodecas_6 NGATE IREFD NDRAIN VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdiodecas_7 NGATE IREFD NDRAIN VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdiodecas_8 NGATE IREFD NDRAIN VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdiode_1 NDRAIN NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdiode_2 NDRAIN NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdiode_3 NDRAIN NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdiode_4 NDRAIN NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdiode_5 NDRAIN NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdiode_6 NDRAIN NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdiode_7 NDRAIN NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdiode_8 NDRAIN NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * IOUT1, four units
 xout1_1 O1 NGATE VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
