@@ -52,6 +52,10 @@ cpx px xdut.x 1
 vpz pz 0 dc 0 ac 0
 cpz pz vo1 1
 
+* Source stepping finds the loop's DC point in about half the time that gmin
+* stepping takes, and each of the sixteen AC runs redoes it.
+.option gminsteps=0
+
 .control
 op
 let supply = v(vdd)
