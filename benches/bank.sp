@@ -137,6 +137,11 @@ let step_high_max = vecmax(step_high)
 let step_min_pct = (step_low_min + step_high_min - abs(step_low_min - step_high_min)) / 2
 let step_max_pct = (step_low_max + step_high_max + abs(step_low_max - step_high_max)) / 2
 print step_min_pct step_max_pct
+* span of the four settings, which with the fine range covers the corners' spread
+let span_low = product_2m[3] / product_2m[0]
+let span_high = product_1m[3] / product_1m[0]
+let span = (span_low + span_high - abs(span_low - span_high)) / 2
+print span
 
 * ratio of the ranges at each CB, and its worst distance from one half
 let ratio = product_2m / product_1m
