@@ -58,8 +58,10 @@ xrref3 vref vsse 0 sky130_fd_pr__res_high_po w=1 l=183.4
 xcref vref 0 sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xcrefa vrefa 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
-xrdc1 vdde vdc 0 sky130_fd_pr__res_high_po w=1 l=737.5
-xrdc2 vdc vsse 0 sky130_fd_pr__res_high_po w=1 l=368.3
+xrdc1 vdde vdca 0 sky130_fd_pr__res_high_po w=0.35 l=278.6
+xrdc2 vdca vdc 0 sky130_fd_pr__res_high_po w=0.35 l=44.3
+xrdc3 vdc vpre 0 sky130_fd_pr__res_high_po w=0.35 l=404
+xrdc4 vpre vsse 0 sky130_fd_pr__res_high_po w=0.35 l=242
 xcdc vdc 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * VDDDA1, all-pass filter
@@ -89,7 +91,7 @@ c_replica w_replica 0 0.23p
 
 * amplitude loop held
 xdac vdd 0 idac d0 d1 d2 d3 d4 d5 ib1 ib2 en dac
-xbias vdd 0 iref en enb x vdc vrefa idac idda1 idda2 agc icmp bias
+xbias vdd 0 iref en enb x vdc vrefa idac idda1 idda2 agc icmp ap rng vdca vpre bias
 vsense_agc agc agc_return 0
 e_agc agc_return 0 ib2 0 1
 f_agc ib2 0 vsense_agc 0

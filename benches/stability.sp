@@ -64,8 +64,10 @@ xrref3 vref vsse 0 sky130_fd_pr__res_high_po w=1 l=183.4
 xcref vref 0 sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xcrefa vrefa 0 sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
-xrdc1 vdde vdc 0 sky130_fd_pr__res_high_po w=1 l=737.5
-xrdc2 vdc vsse 0 sky130_fd_pr__res_high_po w=1 l=368.3
+xrdc1 vdde vdca 0 sky130_fd_pr__res_high_po w=0.35 l=278.6
+xrdc2 vdca vdc 0 sky130_fd_pr__res_high_po w=0.35 l=44.3
+xrdc3 vdc vpre 0 sky130_fd_pr__res_high_po w=0.35 l=404
+xrdc4 vpre vsse 0 sky130_fd_pr__res_high_po w=0.35 l=242
 xcdc vdc 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * VDDDA1, all-pass filter, probes at VN and WFB
@@ -82,7 +84,7 @@ vprobe_dda2 fb_dda2 vo2 dc 0 ac 0
 iprobe_dda2 0 vo2 dc 0 ac 0
 
 xdac vdd 0 idac d0 d1 d2 d3 d4 d5 ib1 ib2 en dac
-xbias vdd 0 iref en enb x vdc vrefa idac idda1 idda2 ib2 icmp bias
+xbias vdd 0 iref en enb x vdc vrefa idac idda1 idda2 ib2 icmp ap rng vdca vpre bias
 xcmp vdd 0 z1 vref cmpout tm icmp comparator
 
 * pin and wire loads

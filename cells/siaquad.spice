@@ -22,17 +22,22 @@ xc2 x VSS VDD CB0 CB1 RNG EN cap_bank
 xclamp_x x ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xclamp_z VO1 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* vref = VDD/3 and the amplitude reference vrefa about 54 mV above it
-* The reference is set so that Vo2 keeps 55 mV at code 63 at slow, where Vo1/Vo2 is about 2.
+* vref = VDD/3, and vrefa about 54 mV above it for the amplitude loop's steering pair
 xrref1 vdde vrefa VSS sky130_fd_pr__res_high_po w=1 l=350.5
 xrref2 vrefa vref VSS sky130_fd_pr__res_high_po w=1 l=16.6
 xrref3 vref vsse VSS sky130_fd_pr__res_high_po w=1 l=183.4
 xcref vref VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xcrefa vrefa VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
-* DC level for the amplitude detector's coupling network, also VDD/3
-xrdc1 vdde vdc VSS sky130_fd_pr__res_high_po w=1 l=737.5
-xrdc2 vdc vsse VSS sky130_fd_pr__res_high_po w=1 l=368.3
+* amplitude detector levels: vdc at 2 VDD/3 for the detector pair, the amplitude
+* reference vdca 0.046 VDD above it, and vpre at VDD/4, where the integrator waits at
+* the edge of full gain
+* The reference puts Vo2 near 70 mV at tt, so that Vo1 keeps 55 mV at code 0 in the
+* 1.00 MHz range, where Vo1/Vo2 falls to 0.78.
+xrdc1 vdde vdca VSS sky130_fd_pr__res_high_po w=0.35 l=278.6
+xrdc2 vdca vdc VSS sky130_fd_pr__res_high_po w=0.35 l=44.3
+xrdc3 vdc vpre VSS sky130_fd_pr__res_high_po w=0.35 l=404
+xrdc4 vpre vsse VSS sky130_fd_pr__res_high_po w=0.35 l=242
 xcdc vdc VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * VDDDA1: all-pass filter, ap = 2 z1 - x
@@ -47,8 +52,8 @@ xcap ap VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * trim DAC: I_B1 to VDDDA1, 0.375 I_B1 to VDDDA2
 xdac VDD VSS idac D0 D1 D2 D3 D4 D5 ib1 ib2 EN dac
 
-* bias and amplitude loop on x; IAGC adds to VDDDA2's tail
-xbias VDD VSS IREF EN ENB x vdc vrefa idac idda1 idda2 ib2 icmp bias
+* bias and amplitude loop on x - ap; IAGC adds to VDDDA2's tail
+xbias VDD VSS IREF EN ENB x vdc vrefa idac idda1 idda2 ib2 icmp ap RNG vdca vpre bias
 
 * test mode
 xcmp VDD VSS VO1 vref cmpout TM icmp comparator

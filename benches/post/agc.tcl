@@ -2,10 +2,13 @@
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. .. scripts]
 package require wave
 
-# windows: 4 us before the step, and 10 to 14 us after it
-set step_time 20e-6
-set before {16e-6 20e-6}
-set after {30e-6 34e-6}
+# record, figure suffix, step time; windows 4 us before the step and 10 to 14 us after it
+set runs {
+    agc_code0.txt  {}   20e-6
+    agc_code32.txt {}   20e-6
+    agc_code63.txt {}   20e-6
+    agc_1m.txt     _1m  24e-6
+}
 
 proc mean {values} {
     return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
@@ -25,15 +28,17 @@ proc between {pairs start stop} {
 }
 
 if {[catch {
-    foreach code {0 32 63} {
-        set data [wave::read_table [file join $env(SIGNOFF_DIR) agc_code$code.txt]]
+    foreach {record suffix step_time} $runs {
+        set before [list [expr {$step_time - 4e-6}] $step_time]
+        set after [list [expr {$step_time + 10e-6}] [expr {$step_time + 14e-6}]]
+        set data [wave::read_table [file join $env(SIGNOFF_DIR) $record]]
         set times [wave::column $data time]
         if {[lindex $times end] < 0.999 * [lindex $after 1]} {
-            error "code $code: the record ends at [lindex $times end] s, before the window after the step"
+            error "$record: the record ends at [lindex $times end] s, before the window after the step"
         }
         set vo2 [wave::column $data v(vo2)]
         set reference {}
-        foreach high [wave::column $data v(xdut.vrefa)] low [wave::column $data v(xdut.vdc)] {
+        foreach high [wave::column $data v(xdut.vdca)] low [wave::column $data v(xdut.vdc)] {
             lappend reference [expr {$high - $low}]
         }
         lassign [wave::window $times $reference {*}$before] - reference_before
@@ -45,7 +50,7 @@ if {[catch {
         set level_after [mean [between $pairs {*}$after]]
         set change [expr {$level_after - $level_before}]
         if {abs($change) < 1e-3} {
-            error "code $code: envelope moved only [format %.2g $change] V"
+            error "$record: envelope moved only [format %.2g $change] V"
         }
         set peak $level_after
         foreach value [between $pairs $step_time [lindex $after 1]] {
@@ -54,9 +59,10 @@ if {[catch {
             }
         }
         set overshoot [expr {100.0 * ($peak - $level_after) / $change}]
-        puts [format "reference_step_pct_code%d = %.4g" $code $step_pct]
-        puts [format "envelope_change_pct_code%d = %.4g" $code [expr {100.0 * $change / $level_before}]]
-        puts [format "overshoot_pct = %.4g" $overshoot]
+        set name [string range [file rootname $record] 4 end]
+        puts [format "reference_step_pct_%s = %.4g" $name $step_pct]
+        puts [format "envelope_change_pct_%s = %.4g" $name [expr {100.0 * $change / $level_before}]]
+        puts [format "overshoot%s_pct = %.4g" $suffix $overshoot]
     }
 } message]} {
     puts stderr "agc: $message"
