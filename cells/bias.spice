@@ -165,13 +165,17 @@ xerlo VINT nea VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 p
 * loop filter: integrator with a zero
 xrz VINT nz VSS sky130_fd_pr__res_high_po w=0.35 l=260
 xcint nz VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-* The 1.00 MHz range doubles the integrator capacitor. With the higher gm there
-* the loop otherwise overshot by 15 to 22% at fast. Its bottom plate is held at
-* VSS while EN is low.
+xcf VINT VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* The 1.00 MHz range doubles both capacitors. With the higher gm there the loop
+* otherwise overshot by 15 to 22% at fast, and the detector's ripple, at half
+* the frequency, took THD of Vo2 to 5.7% at slow, code 0. Their bottom plates are
+* held at VSS while EN is low.
 xcint2 nz nci2 sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xsci2 nci2 RNG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsci2_off nci2 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcf VINT VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcf2 VINT ncf2 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xscf2 ncf2 RNG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xscf2_off ncf2 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * HOLD presets the integrator to VPRE, the edge of full gain, so the loop acts as
 * soon as the hold ends; EN low empties it.
 xint_pre VINT HOLD VPRE VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -78,7 +78,7 @@ test harness-model {the model harness keeps the loads and replaces the transisto
 test rest-subckt {the top level without its VDDDAs, IAGC on its own net} -body {
     set text [model::rest_subckt [model::top_lines]]
     list [regexp -line {^xap } $text] [regexp -line {^xli } $text] \
-        [regexp -line {^xbias .* iagc icmp bias$} $text]
+        [regexp -line {^xbias .* iagc icmp .* bias$} $text]
 } -result {0 0 1}
 
 cleanupTests
