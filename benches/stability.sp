@@ -6,8 +6,9 @@ VDDDA loop stability at codes 0, 32 and 63: OTA1 on the all-pass filter, DDA1 an
 * circuit, so every loop gets its own voltage and current run. The copies share only
 * ideal sources and are probed together.
 
-* With x at DC the amplitude detector sees no envelope, and its integrator sits at full
-* gain and steers the whole 14 uA to OTA2, so OTA2's tail runs above its value in the
+* With x at DC the amplitude detector sees no envelope, so the hold never ends and the
+* integrator stays at its preset near full gain, where the steering pair gives OTA2
+* about 12 of its 14 uA. OTA2's tail therefore runs above its value in the
 * settled oscillator. This moves VDDDA2's operating point only, since none of the three
 * loops goes through OTA2.
 
