@@ -11,7 +11,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
 .PHONY: all build divider dac-array layout layout-png model test signoff check osc bench crossings clean \
-	logic flow phase-noise trim model-bench model-sweep model-spectrum model-range plots plot-waveforms plot-spectrum plot-frequency plot-dnl
+	logic flow phase-noise trim model-bench model-sweep model-spectrum model-range model-compare plots plot-waveforms plot-spectrum plot-frequency plot-dnl
 
 all: build
 
@@ -115,6 +115,12 @@ model-spectrum: build $(MODEL_RUNS)
 # the model's frequencies at codes 0 and 63 against the range rows; fails outside them
 model-range: build $(MODEL_RUNS)
 	signoff sim $(MODEL_RUNS) range --corner $(CORNER)
+
+# the model against transistor runs at other codes, the outer bank settings and the
+# 1.00 MHz range, into build/model/compare_CORNER.txt; MODEL_JOBS caps the ngspice runs
+MODEL_JOBS ?= 2
+model-compare: build $(MODEL_RUNS)
+	MODEL_JOBS=$(MODEL_JOBS) signoff sim $(MODEL_RUNS) compare --corner $(CORNER)
 
 # datasheet plots from recorded runs; each label names the source and the run
 PLOTS := tclsh doc/plots/plots.tcl

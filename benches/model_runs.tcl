@@ -1,5 +1,6 @@
 # Model runs outside CI: every code (sweep), a long record at the model's trim (spectrum),
-# or the model's ends against the range rows (range)
+# the model's ends against the range rows (range), or the model against transistor
+# runs at other codes, settings and in the 1.00 MHz range (compare)
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. scripts]
 package require model
 
@@ -14,7 +15,7 @@ set stop 31e-6
 # eight model runs side by side
 set width 8
 
-proc run_codes {codes card stop} {
+proc run_codes {codes card stop {cb 1} {rng 0}} {
     global work vdd width
     set records {}
     while {[llength $codes] > 0} {
@@ -22,7 +23,8 @@ proc run_codes {codes card stop} {
         set codes [lrange $codes $width end]
         set channels {}
         foreach code $batch {
-            dict set channels $code [model::model_run [file join $work model_code$code] $card $vdd $code $stop]
+            dict set channels $code [model::model_run [file join $work model_cb${cb}_rng${rng}_code$code] \
+                $card $vdd $code $stop 0 2n $cb $rng]
         }
         dict for {code channel} $channels {
             dict set records $code [model::finish $channel wave.txt]
@@ -44,6 +46,19 @@ proc limit {row} {
     error "no row $row with a bound in signoff/siaquad.limits.toml"
 }
 
+# The coarse rule on the model, with every setting's ends printed
+proc coarse {card rng} {
+    global work vdd
+    lassign [model::coarse_setting [file join $work coarse_rng$rng] $card $vdd $rng] cb frequencies
+    dict for {setting pair} $frequencies {
+        lassign $pair low high
+        puts [format "model_rng%d_cb%d_f_code0_mhz = %.6g" $rng $setting [expr {$low / 1e6}]]
+        puts [format "model_rng%d_cb%d_f_code63_mhz = %.6g" $rng $setting [expr {$high / 1e6}]]
+    }
+    puts "kept_cb_rng$rng = $cb"
+    return [list $cb $frequencies]
+}
+
 if {[catch {
     file mkdir $output
     set parameters [model::characterise [file join $work blocks] $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $vdd]
@@ -55,11 +70,12 @@ if {[catch {
 
     switch -- $mode {
         sweep {
+            set cb [lindex [coarse $card 0] 0]
             set codes {}
             for {set code 0} {$code < 64} {incr code} {
                 lappend codes $code
             }
-            set records [run_codes $codes $card $stop]
+            set records [run_codes $codes $card $stop $cb]
             set path [file join $output sweep_$corner.txt]
             set handle [open $path w]
             puts $handle "code f_mhz amplitude_mv"
@@ -110,12 +126,13 @@ if {[catch {
         }
         spectrum {
             # the model's own trim, then 240 cycles after 20 us of settling
+            set cb [lindex [coarse $card 0] 0]
             set codes {}
             for {set code 0} {$code < 64} {incr code} {
                 lappend codes $code
             }
             set best {}
-            dict for {code data} [run_codes $codes $card $stop] {
+            dict for {code data} [run_codes $codes $card $stop $cb] {
                 set frequency [model::frequency $data $start]
                 if {$best eq {} || abs($frequency - $target) < abs($best_f - $target)} {
                     set best $code
@@ -123,22 +140,23 @@ if {[catch {
                 }
             }
             set long_stop [expr {20e-6 + 240.0 / $best_f}]
-            set data [dict get [run_codes [list $best] $card $long_stop] $best]
-            file copy -force [file join $work model_code$best wave.txt] [file join $output spectrum_$corner.txt]
+            set data [dict get [run_codes [list $best] $card $long_stop $cb] $best]
+            file copy -force [file join $work model_cb${cb}_rng0_code$best wave.txt] [file join $output spectrum_$corner.txt]
+            puts "cb = $cb"
             puts "code = $best"
             puts [format "f_mhz = %.6g" [expr {[model::frequency $data 20e-6] / 1e6}]]
             puts [format "record_us = %.4g" [expr {$long_stop * 1e6}]]
         }
         range {
-            # the model's ends against the specification's range rows
-            set records [run_codes {0 63} $card $stop]
-            foreach {row code} {frequency_code0 0 frequency_code63 63} {
-                set frequency [expr {[model::frequency [dict get $records $code] $start] / 1e6}]
+            # the model's ends at its coarse setting against the specification's range rows
+            lassign [coarse $card 0] cb frequencies
+            foreach {row code index} {frequency_code0 0 0 frequency_code63 63 1} {
+                set frequency [expr {[lindex [dict get $frequencies $cb] $index] / 1e6}]
                 puts [format "model_f_code%d_mhz = %.6g" $code $frequency]
                 lassign [limit $row] bound value
                 if {($bound eq "max" && $frequency > $value) || ($bound eq "min" && $frequency < $value)} {
-                    lappend misses [format "the model puts code %d at %.4g MHz at %s, past the %s limit of %s MHz" \
-                        $code $frequency $corner $row $value]
+                    lappend misses [format "the model puts code %d at %.4g MHz at %s, bank setting %d, past the %s limit of %s MHz" \
+                        $code $frequency $corner $cb $row $value]
                 }
             }
             # the misses go last on stdout, where a failed command's message is read
@@ -147,8 +165,45 @@ if {[catch {
                 exit 1
             }
         }
+        compare {
+            # transistors against the model away from the model bench's points: other
+            # codes at the kept setting, the outer settings at code 32, and the
+            # 1.00 MHz range at its own kept setting
+            set kept [lindex [coarse $card 0] 0]
+            set kept_high [lindex [coarse $card 1] 0]
+            set points [list [list $kept 0 16] [list $kept 0 48] [list 0 0 32] [list 3 0 32] \
+                [list $kept_high 1 0] [list $kept_high 1 32] [list $kept_high 1 63]]
+            set transistors {}
+            set models {}
+            foreach point $points {
+                lassign $point cb rng code
+                lassign [model::window $rng] first last
+                set name cb${cb}_rng${rng}_code$code
+                dict set transistors $point [model::transistor_run [file join $work transistor_$name] \
+                    $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $code $last v(vo1) 0 $cb $rng]
+                dict set models $point [model::model_run [file join $work model_$name] $card $vdd $code $last 0 2n $cb $rng]
+            }
+            set path [file join $output compare_$corner.txt]
+            set handle [open $path w]
+            puts $handle "cb rng code model_mhz transistor_mhz error_pct"
+            set worst {}
+            foreach point $points {
+                lassign $point cb rng code
+                set first [lindex [model::window $rng] 0]
+                set model_f [model::frequency [model::finish [dict get $models $point] wave.txt] $first]
+                set transistor_f [model::frequency [model::finish [dict get $transistors $point] wave.txt] $first]
+                set error [expr {100.0 * ($model_f / $transistor_f - 1.0)}]
+                puts $handle [format "%d %d %d %.6f %.6f %.4f" $cb $rng $code [expr {$model_f / 1e6}] [expr {$transistor_f / 1e6}] $error]
+                puts [format "error_cb%d_rng%d_code%d_pct = %.4g" $cb $rng $code $error]
+                if {$worst eq {} || abs($error) > abs($worst)} {
+                    set worst $error
+                }
+            }
+            close $handle
+            puts [format "error_pct = %.4g" $worst]
+        }
         default {
-            error "mode must be sweep, spectrum or range"
+            error "mode must be sweep, spectrum, range or compare"
         }
     }
 } message]} {

@@ -13,6 +13,17 @@
 // a coefficient that follows the log of a bias current (cubic in u)
 `define LAW(c0, c1, c2, c3, u) ((c0) + (u) * ((c1) + (u) * ((c2) + (u) * (c3))))
 
+// an OTA's static remainder: e = exp(-cm / knee) with its value and slope at cm = 0 taken out
+`define STATIC(cm, vd, knee, h_cm, h_cross, h_swing, h_even) ( \
+    (h_cm) * (knee) * (knee) * (exp(-(cm) / (knee)) - 1.0 + (cm) / (knee)) \
+    + (h_cross) * (vd) * (knee) * (exp(-(cm) / (knee)) - 1.0) \
+    + (h_swing) * (vd) * (vd) * exp(-(cm) / (knee)) + (h_even) * (vd) * (vd))
+
+// a bank parameter at the setting on the pins, weighted by the levels b0, b1 and br
+`define BANK(a0, a1, a2, a3, a4, a5, a6, a7) ( \
+    (1.0 - br) * ((1.0 - b1) * ((1.0 - b0) * (a0) + b0 * (a1)) + b1 * ((1.0 - b0) * (a2) + b0 * (a3))) \
+    + br * ((1.0 - b1) * ((1.0 - b0) * (a4) + b0 * (a5)) + b1 * ((1.0 - b0) * (a6) + b0 * (a7))))
+
 // a logic pin as a smooth level between 0 and 1
 `define LEVEL(pin) (0.5 * (1.0 + tanh((V(pin, vss) - 0.5 * V(vdd, vss)) / logic_width)))
 
@@ -21,14 +32,22 @@ module siaquad(vdd, vss, iref, en, tm, d0, d1, d2, d3, d4, d5, cb0, cb1, rng, vo
     electrical vdd, vss, iref, en, tm, d0, d1, d2, d3, d4, d5, cb0, cb1, rng, vo1, vo2, fout;
     electrical x, ap, ota1, ota2, pair1, out_x, out_z, level, square, slope, envelope_node, agc;
 
-    // R with its DC level, C1 and C2 with wire, clamp and coupling loads
+    // R with its DC level
     parameter real r = 12.4e3 from (0:inf);
     parameter real vdc_ratio = 0.333 from (0:1);
-    parameter real c1 = 6.4e-12 from (0:inf);
-    parameter real c2 = 6.4e-12 from (0:inf);
-    parameter real c12 = 0.0;
-    parameter real g1 = 0.0;
-    parameter real g2 = 0.0;
+
+    // C1 and C2 with wire, clamp and coupling loads, their x-z1 coupling and losses,
+    // at each bank setting: index cb + 4 rng (CB[1:0], RNG)
+    parameter real c1_0 = 6.4e-12, c1_1 = 6.4e-12, c1_2 = 6.4e-12, c1_3 = 6.4e-12,
+        c1_4 = 6.4e-12, c1_5 = 6.4e-12, c1_6 = 6.4e-12, c1_7 = 6.4e-12;
+    parameter real c2_0 = 6.4e-12, c2_1 = 6.4e-12, c2_2 = 6.4e-12, c2_3 = 6.4e-12,
+        c2_4 = 6.4e-12, c2_5 = 6.4e-12, c2_6 = 6.4e-12, c2_7 = 6.4e-12;
+    parameter real c12_0 = 0.0, c12_1 = 0.0, c12_2 = 0.0, c12_3 = 0.0,
+        c12_4 = 0.0, c12_5 = 0.0, c12_6 = 0.0, c12_7 = 0.0;
+    parameter real g1_0 = 0.0, g1_1 = 0.0, g1_2 = 0.0, g1_3 = 0.0,
+        g1_4 = 0.0, g1_5 = 0.0, g1_6 = 0.0, g1_7 = 0.0;
+    parameter real g2_0 = 0.0, g2_1 = 0.0, g2_2 = 0.0, g2_3 = 0.0,
+        g2_4 = 0.0, g2_5 = 0.0, g2_6 = 0.0, g2_7 = 0.0;
 
     // comparator on z1: extra input capacitance with TM high
     parameter real c_tm = 0.0;
@@ -92,16 +111,38 @@ module siaquad(vdd, vss, iref, en, tm, d0, d1, d2, d3, d4, d5, cb0, cb1, rng, vo
     parameter real g2az_c0 = 0.0, g2az_c1 = 0.0, g2az_c2 = 0.0, g2az_c3 = 0.0;
     parameter real c2az_c0 = 0.0, c2az_c1 = 0.0, c2az_c2 = 0.0, c2az_c3 = 0.0;
 
+    // Static transfer of each OTA beyond its tanh and linear pin laws, from DC runs
+    // over both inputs (h1 on z1, h2 on x, each against its OTA's current). The pair
+    // on x starves as the common mode cm (counted from x0) falls, about exponentially
+    // over the knee, which shows as a conductance and an even-order current at the
+    // troughs. The inputs are held to the fitted range.
+    parameter real cm_low = -0.3, cm_high = 0.2;
+    parameter real vd1_max = 0.15 from (0:inf), vd2_max = 0.3 from (0:inf);
+    parameter real knee1 = 0.1 from (0:inf), knee2 = 0.1 from (0:inf);
+    parameter real h1_cm_c0 = 0.0, h1_cm_c1 = 0.0, h1_cm_c2 = 0.0, h1_cm_c3 = 0.0;
+    parameter real h1_cross_c0 = 0.0, h1_cross_c1 = 0.0, h1_cross_c2 = 0.0, h1_cross_c3 = 0.0;
+    parameter real h1_swing_c0 = 0.0, h1_swing_c1 = 0.0, h1_swing_c2 = 0.0, h1_swing_c3 = 0.0;
+    parameter real h1_even_c0 = 0.0, h1_even_c1 = 0.0, h1_even_c2 = 0.0, h1_even_c3 = 0.0;
+    parameter real h2_cm_c0 = 0.0, h2_cm_c1 = 0.0, h2_cm_c2 = 0.0, h2_cm_c3 = 0.0;
+    parameter real h2_cross_c0 = 0.0, h2_cross_c1 = 0.0, h2_cross_c2 = 0.0, h2_cross_c3 = 0.0;
+    parameter real h2_swing_c0 = 0.0, h2_swing_c1 = 0.0, h2_swing_c2 = 0.0, h2_swing_c3 = 0.0;
+    parameter real h2_even_c0 = 0.0, h2_even_c1 = 0.0, h2_even_c2 = 0.0, h2_even_c3 = 0.0;
+
     // DDA2: VO2 = vo20 + beta_x (x - x0) - beta_z (z1 - z0), each path with its pole
     parameter real beta2_x = 1.0, beta2_z = 1.0;
     parameter real tau2_x = 0.0, tau2_z = 0.0;
 
-    // amplitude loop on the envelope of x. The detector droops between peaks, so
-    // its set point is agc_a0 + agc_k / f. The envelope is taken as
-    // swing^2 + (dx/dt / omega)^2, which has no ripple on a sine, with swing the
-    // AC part of x and omega from x's own rms slope over a longer time.
+    // Amplitude loop on the envelope of the signal its detector senses (agc_sense:
+    // 0 for x, 1 for x - ap, 2 for VO2). The detector droops between peaks, so its
+    // set point is agc_a0 + agc_k / f, with its own pair in the 1.00 MHz range. The
+    // envelope is taken as swing^2 + (slope / omega)^2, which has no ripple on a
+    // sine, with swing the AC part of the signal and omega from its own rms slope
+    // over a longer time.
+    parameter integer agc_sense = 0 from [0:2];
     parameter real agc_a0 = 0.12 from (0:inf);
     parameter real agc_k = 4e4;
+    parameter real agc_a0_high = 0.12 from (0:inf);
+    parameter real agc_k_high = 4e4;
     parameter real i_floor = 2e-6;
     parameter real i_steer = 14e-6;
     parameter real tau_env = 0.3e-6 from (0:inf);
@@ -115,13 +156,25 @@ module siaquad(vdd, vss, iref, en, tm, d0, d1, d2, d3, d4, d5, cb0, cb1, rng, vo
 
     real on, tm_high, i1, i2, iota2, u1, u2, gm1, gm2, vl1, vl2, tau1, tau2;
     real vdd_level, vdc, code, omega, envelope, a_set, steer, iagc;
-    real half1, half2, t1, t2, swing;
+    real b0, b1, br, c1, c2, c12, g1, g2;
+    real half1, half2, t1, t2, swing, sense, sense0;
+    real cm1, cm2, vd1, vd2, static1, static2;
 
     analog begin
         vdd_level = V(vdd, vss);
         vdc = vdc_ratio * vdd_level;
         on = `LEVEL(en);
         tm_high = `LEVEL(tm);
+
+        // bank
+        b0 = `LEVEL(cb0);
+        b1 = `LEVEL(cb1);
+        br = `LEVEL(rng);
+        c1 = `BANK(c1_0, c1_1, c1_2, c1_3, c1_4, c1_5, c1_6, c1_7);
+        c2 = `BANK(c2_0, c2_1, c2_2, c2_3, c2_4, c2_5, c2_6, c2_7);
+        c12 = `BANK(c12_0, c12_1, c12_2, c12_3, c12_4, c12_5, c12_6, c12_7);
+        g1 = `BANK(g1_0, g1_1, g1_2, g1_3, g1_4, g1_5, g1_6, g1_7);
+        g2 = `BANK(g2_0, g2_1, g2_2, g2_3, g2_4, g2_5, g2_6, g2_7);
 
         // trim DAC
         code = `LEVEL(d0) + 2.0 * `LEVEL(d1) + 4.0 * `LEVEL(d2) + 8.0 * `LEVEL(d3)
@@ -131,22 +184,33 @@ module siaquad(vdd, vss, iref, en, tm, d0, d1, d2, d3, d4, d5, cb0, cb1, rng, vo
             + dac_bit4 * `LEVEL(d4) + dac_bit5 * `LEVEL(d5) + dac_square * code * code);
         i2 = dac2_base * on + dac2_ratio * i1;
 
-        // amplitude loop: envelope of x, integrated error steers OTA2's current.
-        // The detector is AC-coupled, so x's level is followed within 50 mV of x0;
-        // the limit keeps the EN edge out of it.
-        I(level, vss) <+ V(level, vss) - 0.05 * tanh((V(x, vss) - x0) / 0.05) + tau_omega * ddt(V(level, vss));
-        swing = V(x, vss) - x0 - V(level, vss);
+        // amplitude loop: envelope of the sensed signal, integrated error steers
+        // OTA2's current. The detector is AC-coupled, so the signal's level is
+        // followed within 50 mV of its nominal one; the limit keeps the EN edge out of it.
+        if (agc_sense == 1) begin
+            sense = V(x, vss) - V(ap, vss);
+            sense0 = x0 - ap0;
+        end else if (agc_sense == 2) begin
+            sense = V(vo2, vss);
+            sense0 = vo20;
+        end else begin
+            sense = V(x, vss);
+            sense0 = x0;
+        end
+        I(level, vss) <+ V(level, vss) - 0.05 * tanh((sense - sense0) / 0.05) + tau_omega * ddt(V(level, vss));
+        swing = sense - sense0 - V(level, vss);
         I(square, vss) <+ V(square, vss) - swing * swing;
         I(square, vss) <+ tau_omega * ddt(V(square, vss));
-        I(slope, vss) <+ V(slope, vss) - 1e-12 * ddt(V(x, vss)) * ddt(V(x, vss));
+        I(slope, vss) <+ V(slope, vss) - 1e-12 * ddt(sense) * ddt(sense);
         I(slope, vss) <+ tau_omega * ddt(V(slope, vss));
         omega = 1e6 * sqrt((max(V(slope, vss), 0.0) + 1e-10) / (max(V(square, vss), 0.0) + 1e-8));
         omega = min(max(omega, 2.0 * `M_PI * 0.3e6), 2.0 * `M_PI * 10e6);
         I(envelope_node, vss) <+ V(envelope_node, vss) - swing * swing
-            - ddt(V(x, vss)) * ddt(V(x, vss)) / (omega * omega);
+            - ddt(sense) * ddt(sense) / (omega * omega);
         I(envelope_node, vss) <+ tau_env * ddt(V(envelope_node, vss));
         envelope = sqrt(max(V(envelope_node, vss), 0.0) + 1e-8);
-        a_set = agc_a0 + agc_k * 2.0 * `M_PI / omega;
+        a_set = (1.0 - br) * (agc_a0 + agc_k * 2.0 * `M_PI / omega)
+            + br * (agc_a0_high + agc_k_high * 2.0 * `M_PI / omega);
         I(agc, vss) <+ ddt(V(agc, vss)) - on * (envelope - a_set) / (a_set * tau_agc);
         I(agc, vss) <+ (1.0 - on) * V(agc, vss) * 1e3;
         steer = 1.0 / (1.0 + exp(V(agc, vss) + agc_zero * (envelope - a_set) / a_set - 4.0));
@@ -178,6 +242,24 @@ module siaquad(vdd, vss, iref, en, tm, d0, d1, d2, d3, d4, d5, cb0, cb1, rng, vo
         I(ota2, vss) <+ 2.0 * tau2 * half2 * ddt(V(ota2, vss))
             - (half2 * (1.0 + t2) - V(ota2, vss)) * (max(V(ota2, vss), 0.0) + 1e-3);
         I(x, vss) <+ -1e-6 * (V(ota2, vss) - half2 * (1.0 - t2));
+
+        // static remainders, the inputs held to the fitted range
+        cm1 = min(max(0.5 * (V(x, vss) + V(vo1, vss)) - z0, cm_low), cm_high);
+        vd1 = min(max(V(x, vss) - V(vo1, vss), -vd1_max), vd1_max);
+        static1 = `STATIC(cm1, vd1, knee1,
+            `LAW(h1_cm_c0, h1_cm_c1, h1_cm_c2, h1_cm_c3, u1),
+            `LAW(h1_cross_c0, h1_cross_c1, h1_cross_c2, h1_cross_c3, u1),
+            `LAW(h1_swing_c0, h1_swing_c1, h1_swing_c2, h1_swing_c3, u1),
+            `LAW(h1_even_c0, h1_even_c1, h1_even_c2, h1_even_c3, u1));
+        cm2 = min(max(0.5 * (V(x, vss) + V(ap, vss)) - x0, cm_low), cm_high);
+        vd2 = min(max(V(x, vss) - V(ap, vss), -vd2_max), vd2_max);
+        static2 = `STATIC(cm2, vd2, knee2,
+            `LAW(h2_cm_c0, h2_cm_c1, h2_cm_c2, h2_cm_c3, u2),
+            `LAW(h2_cross_c0, h2_cross_c1, h2_cross_c2, h2_cross_c3, u2),
+            `LAW(h2_swing_c0, h2_swing_c1, h2_swing_c2, h2_swing_c3, u2),
+            `LAW(h2_even_c0, h2_even_c1, h2_even_c2, h2_even_c3, u2));
+        I(vo1, vss) <+ on * static1;
+        I(x, vss) <+ on * static2;
 
         // DDA1 (pair1 in uA)
         I(pair1, vss) <+ V(pair1, vss) - 1e6 * dda1_i * tanh((V(vo1, x) - (z0 - x0)) / dda1_vl);

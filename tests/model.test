@@ -81,4 +81,125 @@ test rest-subckt {the top level without its VDDDAs, IAGC on its own net} -body {
         [regexp -line {^xbias .* iagc icmp bias$} $text]
 } -result {0 0 1}
 
+test coarse-rule-middle {the setting whose geometric middle lies nearest the target, in both orders} -body {
+    set settings {0 {2.2e6 3.0e6} 1 {1.9e6 2.6e6} 2 {1.7e6 2.3e6} 3 {1.5e6 2.1e6}}
+    set reversed {}
+    foreach cb {3 2 1 0} {
+        dict set reversed $cb [dict get $settings $cb]
+    }
+    list [model::nearest_setting $settings 2.0e6] [model::nearest_setting $reversed 2.0e6] \
+        [model::nearest_setting $settings 2.5e6] [model::nearest_setting $settings 1.0e6]
+} -result {2 2 0 3}
+
+test coarse-rule-not-code-32 {the rule reads sqrt(f(0) f(63)), not the middle code} -body {
+    # setting 1 has f(32) nearer 2.00 MHz, setting 2 the geometric middle
+    model::nearest_setting {1 {1.70e6 2.60e6} 2 {1.62e6 2.48e6}} 2.0e6
+} -result 2
+
+test coarse-rule-empty {no setting to choose from is an error} -body {
+    model::nearest_setting {} 2.0e6
+} -returnCodes error -result {model: no bank setting to choose from}
+
+test bank-settings-order {bank settings in the order of the model's parameters, cb + 4 rng} -body {
+    set index 0
+    set wrong 0
+    foreach setting [model::bank_settings] {
+        lassign $setting cb rng
+        if {$cb + 4 * $rng != $index} {
+            incr wrong
+        }
+        incr index
+    }
+    list $index $wrong
+} -result {8 0}
+
+test range-frequencies {the set point's frequencies scaled to the 1.00 MHz range} -body {
+    list [model::agc_frequencies 0] [model::agc_frequencies 1] [model::bank_frequency 1]
+} -result {{1250000.0 2750000.0} {625000.0 1375000.0} 1000000.0}
+
+test static-terms-origin {the kept static terms have no value or slope at the origin} -body {
+    set worst 0.0
+    foreach knee {0.05 0.1} {
+        set zero [lrange [model::static_terms 0.0 0.0 $knee] 3 end]
+        set dcm [lrange [model::static_terms 1e-6 0.0 $knee] 3 end]
+        set dvd [lrange [model::static_terms 0.0 1e-6 $knee] 3 end]
+        foreach a $zero b $dcm c $dvd {
+            set worst [expr {max($worst, abs($a), abs($b) / 1e-6, abs($c) / 1e-6)}]
+        }
+    }
+    expr {$worst < 1e-5}
+} -result 1
+
+# an OTA with constant laws and a known static remainder, swept as the static deck does
+proc static_sweep {which x0 knee coefficients} {
+    lassign [model::static_grid $which $x0] half step low high cm_step
+    set rows {}
+    for {set j 0} {$low + $j * $cm_step <= $high} {incr j} {
+        set cm [expr {$low + $j * $cm_step - $x0}]
+        for {set k 0} {$k <= round(2.0 * $half / $step)} {incr k} {
+            set vdh [expr {-$half + $k * $step}]
+            set vd [expr {2.0 * $vdh}]
+            set output [expr {$which == 1 ? $cm - $vd / 2.0 : $cm + $vd / 2.0}]
+            set current [expr {-150e-6 * 0.3 * tanh(($vd - 0.002) / 0.3) + 4e-6 * $output + 1e-7}]
+            foreach term [lrange [model::static_terms $cm $vd $knee] 3 end] c $coefficients {
+                set current [expr {$current + $c * $term}]
+            }
+            set row [list $vdh]
+            foreach current_k $model::currents {
+                lappend row $current
+            }
+            lappend rows $row
+        }
+    }
+    return $rows
+}
+
+test static-fit-known {knee and terms of a known static remainder read back at every current} -body {
+    set p {}
+    foreach which {1 2} linear {g1zz g2xx} {
+        foreach {name value} [list gm$which [expr {log(150e-6)}] vl$which 0.3 $linear 4e-6] {
+            dict set p ${name}_c0 $value
+            foreach suffix {c1 c2 c3} {
+                dict set p ${name}_$suffix 0.0
+            }
+        }
+        dict set p voff$which 0.002
+    }
+    set coefficients {-3e-5 2e-5 4e-5 -1e-5}
+    set result {}
+    foreach which {1 2} {
+        lassign [model::static_fit $p [static_sweep $which 0.6 0.08 $coefficients] $which 0.6] knee laws
+        set wrong 0
+        foreach name {cm cross swing even} c $coefficients {
+            foreach value [dict get $laws h${which}_$name] {
+                if {abs($value - $c) > 1e-3 * abs($c)} {
+                    incr wrong
+                }
+            }
+        }
+        lappend result [format %.2f $knee] $wrong
+    }
+    set result
+} -result {0.08 0 0.08 0}
+
+test static-fit-short {a static sweep with missing points is refused} -body {
+    model::static_fit {} [lrange [static_sweep 1 0.6 0.08 {0 0 0 0}] 1 end] 1 0.6
+} -returnCodes error -match glob -result {*static sweep of VDDDA1 has*}
+
+test set-point-crossing {the amplitude where the error current changes sign} -body {
+    set text ""
+    foreach k {0 1 2 3 4 5 6} error {-3e-9 -2e-9 -1e-9 1e-9 2e-9 3e-9 4e-9} {
+        append text "g_err$k = $error\n"
+    }
+    format %.4f [model::set_point $text 2e6]
+} -result 0.1550
+
+test set-point-one-sign {an error current that keeps one sign is refused} -body {
+    set text ""
+    foreach k {0 1 2 3 4 5 6} {
+        append text "g_err$k = 1e-9\n"
+    }
+    model::set_point $text 2e6
+} -returnCodes error -match glob -result {*keeps one sign*}
+
 cleanupTests

@@ -12,18 +12,37 @@ namespace eval model {
     variable nominal 3
     # frequency of the block AC runs
     variable f_block 2.0e6
+    # the ranges' frequencies, RNG low and high, and the window of a run in each
+    # (whole cycles counted from the first time, the record ending at the second)
+    variable range_frequencies {2.0e6 1.0e6}
+    variable windows {{15e-6 18e-6} {30e-6 36e-6}}
     # differential amplitudes that the compression is fitted at: OTA1 and DDA1's
     # pairs see x - z1, OTA2 sees x - ap, about twice as much
     variable amplitude_ota1 0.1
     variable amplitude_dda1 0.1
     variable amplitude_ota2 0.2
-    # amplitudes of x and frequencies for the amplitude loop's set point
-    variable amplitudes {0.08 0.11 0.14 0.17 0.20}
+    # the static sweep over both inputs of each OTA: the common-mode range and each
+    # OTA's differential range that the fit covers, and the knee voltages it tries
+    variable static_cm {-0.3 0.2}
+    variable static_vd {0.15 0.3}
+    variable static_knees {0.05 0.06 0.07 0.08 0.09 0.1 0.11 0.12 0.14}
+    # The amplitude detector: the top-level nets it senses (their difference when
+    # two), the amplitudes of that signal its set point is searched over, and the
+    # loop filter node held while it is characterised. These follow the bias block.
+    variable sensed {x}
+    variable amplitudes {0.08 0.11 0.14 0.17 0.20 0.24 0.28}
+    variable agc_integrator xbias.vint
+    # the set point's frequencies in the 2.00 MHz range, scaled to the other range
     variable agc_frequencies {1.25e6 2.75e6}
 
     # running ngspice processes: channel -> {folder stop pid}
     variable active {}
     variable runs 0
+    # at most this many ngspice processes at once (MODEL_JOBS, 0 for no limit)
+    variable jobs 0
+    if {[info exists ::env(MODEL_JOBS)] && [string is integer -strict $::env(MODEL_JOBS)]} {
+        set jobs $::env(MODEL_JOBS)
+    }
 }
 
 # netlist text
@@ -136,11 +155,34 @@ proc model::write_run {folder text} {
 proc model::start {folder {stop 0}} {
     variable active
     variable runs
+    variable jobs
+    while {$jobs > 0 && [busy] >= $jobs} {
+        after 250
+    }
     incr runs
     # ngspice's notes go to their own file, so that they never split a printed line
     set channel [open "|sh -c {cd $folder && exec ngspice -b run.sp > run.log 2> run.err}" r]
     dict set active $channel [list $folder $stop [pid $channel]]
     return $channel
+}
+
+# Runs still going. ngspice has its output on files, so its channel reads end of file
+# at once; an exited run is a zombie until finish closes its channel.
+proc model::busy {} {
+    variable active
+    set count 0
+    dict for {channel run} $active {
+        set pid [lindex $run 2]
+        if {[catch {open /proc/$pid/stat r} handle]} {
+            continue
+        }
+        set status [read $handle]
+        close $handle
+        if {[lindex [string range $status [string last ")" $status]+1 end] 0] ne "Z"} {
+            incr count
+        }
+    }
+    return $count
 }
 
 # ngspice can stop early and still exit 0, so a record must reach its stop time
@@ -406,7 +448,8 @@ proc model::rest_copy {copy tm pin level} {
     # ap and VO2 carry only their wire loads here, so they are held
     append text "vap$copy ap$copy 0 $level\nvvo2_$copy vo2_$copy 0 $level\n"
     # the amplitude loop's integrator held low: the whole steered current on IAGC
-    append text "vint$copy xp$copy.xbias.vint 0 0\n"
+    variable agc_integrator
+    append text "vint$copy xp$copy.$agc_integrator 0 0\n"
     return $text
 }
 
@@ -420,9 +463,35 @@ proc model::rest_head {folder header netlist vdd} {
     return $text
 }
 
-# Bank pins at setting 1 in the 2.00 MHz range
+# Bank pins, by default at setting 1 in the 2.00 MHz range
 proc model::bank_sources {vdd {cb 1} {rng 0}} {
     return "vcb0 cb0 0 dc [expr {$vdd * ($cb & 1)}]\nvcb1 cb1 0 dc [expr {$vdd * (($cb >> 1) & 1)}]\nvrng rng 0 dc [expr {$vdd * $rng}]\n"
+}
+
+proc model::bank_alter {vdd {cb 1} {rng 0}} {
+    return "alter vcb0 dc = [expr {$vdd * ($cb & 1)}]\nalter vcb1 dc = [expr {$vdd * (($cb >> 1) & 1)}]\nalter vrng dc = [expr {$vdd * $rng}]\n"
+}
+
+# Every bank setting {cb rng}, in the order of the model's parameters (cb + 4 rng)
+proc model::bank_settings {} {
+    set settings {}
+    foreach rng {0 1} {
+        foreach cb {0 1 2 3} {
+            lappend settings [list $cb $rng]
+        }
+    }
+    return $settings
+}
+
+# The range's own frequency, and the block frequency scaled to it
+proc model::range_frequency {rng} {
+    variable range_frequencies
+    return [lindex $range_frequencies $rng]
+}
+
+proc model::bank_frequency {rng} {
+    variable f_block
+    return [expr {$f_block * [range_frequency $rng] / [range_frequency 0]}]
 }
 
 # The rest of the top level: levels, DAC codes, loads on x and z1
@@ -450,13 +519,21 @@ proc model::rest_deck {folder header netlist vdd} {
     append text "let idda1 = -i(vidda1_0)\nlet idda2 = -i(vidda2_0)\nlet iagc_full = -i(viagc0)\n"
     append text "let iref_level = v(iref0)\n"
     append text "print vref vrefa vdc idda1 idda2 iagc_full iref_level\n"
-    append text "alter vxs acmag = 1\nac lin 1 $f_block $f_block\n"
-    append text [print_complex p_xx i(vmx0)]
-    append text [print_complex p_zx i(vmz0)]
-    append text "alter vxs acmag = 0\nalter vzs acmag = 1\nac lin 1 $f_block $f_block\n"
-    append text [print_complex p_xz i(vmx0)]
-    append text [print_complex p_zz i(vmz0)]
-    append text "alter vzs acmag = 0\n"
+    # x and z1 at every bank setting, each range at its own frequency
+    foreach setting [bank_settings] {
+        lassign $setting cb rng
+        set frequency [bank_frequency $rng]
+        append text "alter vcb0 dc = [expr {$vdd * ($cb & 1)}]\nalter vcb1 dc = [expr {$vdd * ($cb >> 1)}]\n"
+        append text "alter vrng dc = [expr {$vdd * $rng}]\n"
+        append text "alter vxs acmag = 1\nac lin 1 $frequency $frequency\n"
+        append text [print_complex p_xx_$cb$rng i(vmx0)]
+        append text [print_complex p_zx_$cb$rng i(vmz0)]
+        append text "alter vxs acmag = 0\nalter vzs acmag = 1\nac lin 1 $frequency $frequency\n"
+        append text [print_complex p_xz_$cb$rng i(vmx0)]
+        append text [print_complex p_zz_$cb$rng i(vmz0)]
+        append text "alter vzs acmag = 0\n"
+    }
+    append text [bank_alter $vdd]
     # steered current at its floor
     append text "alter vint0 dc = $vdd\nop\nlet iagc_floor = -i(viagc0)\nprint iagc_floor\n"
     # every code, as the DAC bench does it
@@ -610,34 +687,92 @@ proc model::integrator_deck {folder header netlist vdd levels} {
     write_run $folder $text
 }
 
+# One VDDDA at each OTA current over a grid of differential and common-mode input:
+# x on dp and the other input on dn, both vd / 2 from cm. OTA1's low common mode
+# starves the pair on x, which the one-input sweeps and the AC runs at x's open-loop
+# level miss. The VCVS only mirrors the swept source onto dn.
+proc model::static_deck {folder header netlist vdd levels which} {
+    variable currents
+    set lines [top_lines]
+    set x0 [dict get $levels x_open]
+    set text [deck_head "VDDDA$which over both inputs" $header $netlist]
+    append text "vdd vdd 0 {vdd}\nven en 0 {vdd}\n"
+    append text "vcm cm 0 dc $x0\nvdh dp cm dc 0\nedn dn cm dp cm -1\n"
+    append text "vzh zh 0 $x0\nvrh vrh 0 [dict get $levels vref]\n"
+    set copy 0
+    foreach current $currents {
+        append text "io$copy io$copy 0 $current\nid$copy id$copy 0 [dict get $levels idda$which]\n"
+        if {$which == 1} {
+            set map [dict create vss 0 x x$copy vo1 z$copy ap ap$copy ib1 io$copy idda1 id$copy]
+            append text "vmx$copy dp x$copy 0\nvmo$copy dn z$copy 0\n[rename [instance $lines xap] $map _$copy]\n"
+            set loads [loads_on $lines ap]
+        } else {
+            set map [dict create vss 0 x x$copy vo1 zh ap ap$copy vref vrh vo2 vo2_$copy ib2 io$copy idda2 id$copy]
+            append text "vmo$copy dp x$copy 0\nvma$copy dn ap$copy 0\n[rename [instance $lines xli] $map _$copy]\n"
+            set loads [concat [loads_on $lines vo2] [harness_load vo2]]
+        }
+        foreach load $loads {
+            append text "[rename $load $map _$copy]\n"
+        }
+        incr copy
+    }
+    lassign [static_grid $which $x0] half step low high cm_step
+    append text ".control\ndc vdh [expr {-$half}] $half $step vcm $low $high $cm_step\nset wr_singlescale\n"
+    append text "wrdata static.txt [lmap k [lsearch -all $currents *] {string cat i(vmo $k )}]\n.endc\n.end\n"
+    write_run $folder $text
+}
+
+# The static grid of one OTA: {half step cm_low cm_high cm_step}, the swept source
+# running from -half to half (vd / 2) and cm over the fitted range
+proc model::static_grid {which x0} {
+    variable static_cm
+    variable static_vd
+    lassign $static_cm low high
+    set half [expr {[lindex $static_vd [expr {$which - 1}]] / 2.0}]
+    return [list $half [expr {$half / 6.0}] [expr {$x0 + $low}] [expr {$x0 + $high + 1e-9}] 0.025]
+}
+
 # The amplitude loop's error current against the amplitude of x, its integrator held
-proc model::agc_deck {folder header netlist vdd levels frequency} {
+proc model::agc_deck {folder header netlist vdd levels frequency rng} {
     variable amplitudes
+    variable sensed
+    variable agc_integrator
     set x0 [dict get $levels x_open]
     set pin [expr {$vdd - 0.5}]
-    set text [deck_head "Amplitude detector and error amplifier against the amplitude of x" $header $netlist]
+    set text [deck_head "Amplitude detector and error amplifier against the amplitude of [join $sensed { - }]" $header $netlist]
     append text ".include [file join [file dirname $folder] rest rest.spice]\n"
-    append text "vdd vdd 0 {vdd}\nven en 0 {vdd}\nvtm tm 0 0\nvzs zs 0 $x0\n"
+    append text "vdd vdd 0 {vdd}\nven en 0 {vdd}\nvtm tm 0 0\n"
     for {set bit 0} {$bit < 6} {incr bit} {
         append text "vd$bit d$bit 0 0\n"
     }
-    append text [bank_sources $vdd]
+    append text [bank_sources $vdd 1 $rng]
     set copy 0
     foreach amplitude $amplitudes {
         append text "iref$copy 0 iref$copy 10u\nrsrc$copy iref$copy 0 10Meg\ncsrc$copy iref$copy 0 1p\n"
-        append text "vx$copy x$copy 0 sin($x0 $amplitude $frequency)\n"
-        append text "xg$copy vdd 0 iref$copy en tm d0 d1 d2 d3 d4 d5 cb0 cb1 rng zs vo2_$copy x$copy ap$copy"
+        # the sensed nets share the swing, the others sit at their levels
+        foreach net {VO1 VO2 x ap} node [list z$copy vo2_$copy x$copy ap$copy] {
+            set level [expr {$net eq "VO2" ? [dict get $levels vref] : $x0}]
+            set index [lsearch -exact $sensed $net]
+            if {$index < 0} {
+                append text "v$node $node 0 $level\n"
+            } else {
+                set share [expr {($index == 0 ? 1.0 : -1.0) * $amplitude / [llength $sensed]}]
+                append text "v$node $node 0 sin($level $share $frequency)\n"
+            }
+        }
+        append text "xg$copy vdd 0 iref$copy en tm d0 d1 d2 d3 d4 d5 cb0 cb1 rng z$copy vo2_$copy x$copy ap$copy"
         append text " ib1_$copy ib2_$copy iagc$copy idda1_$copy idda2_$copy vref$copy vrefa$copy vdc$copy siaquad_rest\n"
         foreach net {ib1 ib2 iagc idda1 idda2} {
             append text "v${net}_$copy ${net}_$copy 0 $pin\n"
         }
-        append text "vap$copy ap$copy 0 $x0\nvvo2_$copy vo2_$copy 0 $x0\n"
-        append text "vint$copy xg$copy.xbias.vint 0 [dict get $levels vrefa]\n"
+        append text "vint$copy xg$copy.$agc_integrator 0 [dict get $levels vrefa]\n"
         incr copy
     }
-    append text ".tran 5n 10u\n.control\nrun\n"
+    # whole periods of the lower frequency in either range
+    set scale [expr {[range_frequency 0] / [range_frequency $rng]}]
+    append text ".tran 5n [expr {10e-6 * $scale}]\n.control\nrun\n"
     for {set k 0} {$k < $copy} {incr k} {
-        append text "meas tran g_err$k avg i(vint$k) from=6u to=10u\nprint g_err$k\n"
+        append text "meas tran g_err$k avg i(vint$k) from=[expr {6e-6 * $scale}] to=[expr {10e-6 * $scale}]\nprint g_err$k\n"
     }
     append text ".endc\n.end\n"
     write_run $folder $text
@@ -664,14 +799,21 @@ proc model::characterise {work header netlist vdd} {
     variable nominal
     variable f_block
     variable amplitudes
+    variable static_cm
+    variable static_vd
     set omega [expr {2.0 * acos(-1) * $f_block}]
 
     # levels, DAC and the loads of the rest of the top level
     set folder [file join $work rest]
     rest_deck $folder $header $netlist $vdd
     set text [finish [start $folder]]
-    set rest [printed $text {r_x x_open vref vrefa vdc idda1 idda2 iagc_full iagc_floor iref_level
-        p_xx_re p_xx_im p_zx_re p_zx_im p_xz_re p_xz_im p_zz_re p_zz_im}]
+    set names {r_x x_open vref vrefa vdc idda1 idda2 iagc_full iagc_floor iref_level}
+    foreach setting [bank_settings] {
+        foreach vector {p_xx p_zx p_xz p_zz} {
+            lappend names ${vector}_[join $setting {}]_re ${vector}_[join $setting {}]_im
+        }
+    }
+    set rest [printed $text $names]
     set levels $rest
     set folder_t [file join $work tm]
     tm_deck $folder_t $header $netlist $vdd $levels
@@ -686,14 +828,24 @@ proc model::characterise {work header netlist vdd} {
     variable agc_frequencies
     set channel_a [start $folder_a]
     set channel_b [start $folder_b]
+    foreach which {1 2} {
+        set folder_s($which) [file join $work static$which]
+        static_deck $folder_s($which) $header $netlist $vdd $levels $which
+        set channel_s($which) [start $folder_s($which)]
+    }
     set agc_channels {}
-    foreach frequency $agc_frequencies {
-        set folder_g [file join $work agc_[expr {round($frequency / 1e3)}]k]
-        agc_deck $folder_g $header $netlist $vdd $levels $frequency
-        lappend agc_channels [start $folder_g]
+    foreach rng {0 1} {
+        foreach frequency [agc_frequencies $rng] {
+            set folder_g [file join $work agc_[expr {round($frequency / 1e3)}]k]
+            agc_deck $folder_g $header $netlist $vdd $levels $frequency $rng
+            lappend agc_channels [start $folder_g]
+        }
     }
     set apf_text [finish $channel_a]
     set integrator_text [finish $channel_b]
+    foreach which {1 2} {
+        finish $channel_s($which)
+    }
     set agc_texts {}
     foreach channel $agc_channels {
         lappend agc_texts [finish $channel]
@@ -709,13 +861,19 @@ proc model::characterise {work header netlist vdd} {
     dict set p vdc_ratio [expr {$x0 / $vdd}]
     dict set p r [dict get $rest r_x]
 
-    # passives, bias, DAC and comparator on x and z1
-    set c12 [expr {-([dict get $rest p_xz_im] + [dict get $rest p_zx_im]) / (2.0 * $omega)}]
-    dict set p c12 $c12
-    dict set p c2 [expr {[dict get $rest p_xx_im] / $omega - $c12}]
-    dict set p g2 [expr {[dict get $rest p_xx_re] - 1.0 / [dict get $rest r_x]}]
-    dict set p c1 [expr {[dict get $rest p_zz_im] / $omega - $c12}]
-    dict set p g1 [dict get $rest p_zz_re]
+    # passives, bias, DAC and comparator on x and z1 at every bank setting
+    set index 0
+    foreach setting [bank_settings] {
+        set key [join $setting {}]
+        set omega_s [expr {2.0 * acos(-1) * [bank_frequency [lindex $setting 1]]}]
+        set c12 [expr {-([dict get $rest p_xz_${key}_im] + [dict get $rest p_zx_${key}_im]) / (2.0 * $omega_s)}]
+        dict set p c12_$index $c12
+        dict set p c2_$index [expr {[dict get $rest p_xx_${key}_im] / $omega_s - $c12}]
+        dict set p g2_$index [expr {[dict get $rest p_xx_${key}_re] - 1.0 / [dict get $rest r_x]}]
+        dict set p c1_$index [expr {[dict get $rest p_zz_${key}_im] / $omega_s - $c12}]
+        dict set p g1_$index [dict get $rest p_zz_${key}_re]
+        incr index
+    }
     dict set p c_tm [expr {([dict get $tm t_zz1_im] - [dict get $tm t_zz0_im]) / $omega}]
 
     # DAC: base and bit currents by least squares over every code
@@ -848,6 +1006,14 @@ proc model::characterise {work header netlist vdd} {
         dict set p c$name [expr {$im / $omega}]
     }
     dict set p vo20 [dict get [printed $integrator_text b_vo2$k] b_vo2$k]
+
+    # what the tanh and the linear pin laws leave of both OTAs' static transfer
+    foreach which {1 2} {
+        set static [table [file join $folder_s($which) static.txt]]
+        lassign [static_fit $p $static $which $x0] knee laws
+        dict set p knee$which $knee
+        set_laws p $laws
+    }
     lassign [pole {*}[complex $integrator b_ox$k]] gain lag
     dict set p beta2_x $gain
     dict set p tau2_x $lag
@@ -856,38 +1022,142 @@ proc model::characterise {work header netlist vdd} {
     dict set p beta2_z $gain
     dict set p tau2_z $lag
 
-    # amplitude loop: the amplitude of x where the error current is zero, at two
-    # frequencies, as a_low + a_slow / f
-    set set_points {}
-    foreach frequency $agc_frequencies text $agc_texts {
-        set errors [printed $text [lmap k [lsearch -all $amplitudes *] {string cat g_err $k}]]
-        set previous {}
-        set found {}
-        set k 0
-        foreach amplitude $amplitudes {
-            set error [dict get $errors g_err$k]
-            if {$previous ne {} && $found eq {} && (([lindex $previous 1] < 0) != ($error < 0))} {
-                lassign $previous a0 e0
-                set found [expr {$a0 - $e0 * ($amplitude - $a0) / ($error - $e0)}]
-            }
-            set previous [list $amplitude $error]
-            incr k
-        }
-        if {$found eq {}} {
-            error "model: at [expr {$frequency / 1e6}] MHz the amplitude loop's error keeps one sign from [lindex $amplitudes 0] to [lindex $amplitudes end] V"
-        }
-        lappend set_points $found
+    # amplitude loop: the amplitude of the sensed signal where the error current is
+    # zero, at two frequencies in each range, as a0 + k / f
+    variable sensed
+    set signals [dict create x 0 {x ap} 1 VO2 2]
+    if {![dict exists $signals $sensed]} {
+        error "model: the model has no signal for a detector on [join $sensed { - }]"
     }
-    lassign $agc_frequencies f_low f_high
-    lassign $set_points a_low a_high
-    set slow_part [expr {($a_low - $a_high) / (1.0 / $f_low - 1.0 / $f_high)}]
-    dict set p agc_k $slow_part
-    dict set p agc_a0 [expr {$a_high - $slow_part / $f_high}]
+    dict set p agc_sense [dict get $signals $sensed]
+    foreach rng {0 1} suffix {{} _high} {
+        set frequencies [agc_frequencies $rng]
+        set set_points {}
+        foreach frequency $frequencies text [lrange $agc_texts [expr {2 * $rng}] [expr {2 * $rng + 1}]] {
+            lappend set_points [set_point $text $frequency]
+        }
+        lassign $frequencies f_low f_high
+        lassign $set_points a_low a_high
+        set slow_part [expr {($a_low - $a_high) / (1.0 / $f_low - 1.0 / $f_high)}]
+        dict set p agc_k$suffix $slow_part
+        dict set p agc_a0$suffix [expr {$a_high - $slow_part / $f_high}]
+    }
     dict set p i_floor [dict get $rest iagc_floor]
     # the bench's 10 uA into IREF, at the level it settles
     dict set p g_iref [expr {10e-6 / [dict get $rest iref_level]}]
     dict set p i_steer [expr {[dict get $rest iagc_full] - [dict get $rest iagc_floor]}]
+    lassign $static_cm cm_low cm_high
+    dict set p cm_low $cm_low
+    dict set p cm_high $cm_high
+    dict set p vd1_max [lindex $static_vd 0]
+    dict set p vd2_max [lindex $static_vd 1]
     return $p
+}
+
+# A law's value at one current
+proc model::law_value {p name current} {
+    set u [expr {log($current / 10e-6)}]
+    set value 0.0
+    foreach suffix {c3 c2 c1 c0} {
+        set value [expr {$value * $u + [dict get $p ${name}_$suffix]}]
+    }
+    return $value
+}
+
+# The static remainder's terms at one point: constant, cm and vd (which the fit
+# takes and drops, because the AC runs give the linear part), then cm, cross, swing
+# and even, each with e = exp(-cm / knee) less its value and slope at cm = 0
+proc model::static_terms {cm vd knee} {
+    set e [expr {exp(-$cm / $knee)}]
+    return [list 1.0 $cm $vd [expr {$knee * $knee * ($e - 1.0 + $cm / $knee)}] \
+        [expr {$vd * $knee * ($e - 1.0)}] [expr {$vd * $vd * $e}] [expr {$vd * $vd}]]
+}
+
+# The static remainder of one OTA at each current: what the sweep over both inputs
+# leaves after the tanh and the linear pin law. OTA1's current leaves z1 (its other
+# input on cs, the output with it), OTA2's leaves x (on dp, the output with it).
+# Returns the knee and a dict of laws h1_cm ... h2_even to values at the currents.
+proc model::static_fit {p rows which x0} {
+    variable currents
+    variable static_knees
+    lassign [static_grid $which $x0] half step low high cm_step
+    set count [expr {int(round(2.0 * $half / $step)) + 1}]
+    if {[llength $rows] != $count * (int(floor(($high - $low) / $cm_step)) + 1)} {
+        error "model: the static sweep of VDDDA$which has [llength $rows] points"
+    }
+    set voff [dict get $p voff$which]
+    set linear [expr {$which == 1 ? "g1zz" : "g2xx"}]
+
+    # points of the fit and what the tanh and pin law leave there, at each current
+    set k 0
+    foreach current $currents {
+        set gm [expr {exp([law_value $p gm$which $current])}]
+        set vl [law_value $p vl$which $current]
+        set g [law_value $p $linear $current]
+        set points($k) {}
+        set values($k) {}
+        set index 0
+        foreach row $rows {
+            set vd [expr {2.0 * [lindex $row 0]}]
+            set cm [expr {$low + ($index / $count) * $cm_step - $x0}]
+            incr index
+            # OTA1's output is the input on dn, OTA2's the one on dp
+            set output [expr {$which == 1 ? $cm - $vd / 2.0 : $cm + $vd / 2.0}]
+            lappend points($k) [list $cm $vd]
+            lappend values($k) [expr {[lindex $row [expr {$k + 1}]] + $gm * $vl * tanh(($vd - $voff) / $vl) - $g * $output}]
+        }
+        incr k
+    }
+
+    # the knee with the least residual over every current
+    set best {}
+    foreach knee $static_knees {
+        set square 0.0
+        set fits {}
+        for {set k 0} {$k < [llength $currents]} {incr k} {
+            set rows_k [lmap point $points($k) {static_terms {*}$point $knee}]
+            set fit [least_squares $rows_k $values($k)]
+            foreach row $rows_k value $values($k) {
+                set square [expr {$square + ([tcl::mathop::+ {*}[lmap a $row b $fit {expr {$a * $b}}]] - $value) ** 2}]
+            }
+            lappend fits $fit
+        }
+        if {$best eq {} || $square < [lindex $best 1]} {
+            set best [list $knee $square $fits]
+        }
+    }
+    lassign $best knee - fits
+    set laws {}
+    foreach fit $fits {
+        foreach name {cm cross swing even} value [lrange $fit 3 end] {
+            dict lappend laws h${which}_$name $value
+        }
+    }
+    return [list $knee $laws]
+}
+
+# The set point's frequencies in one range
+proc model::agc_frequencies {rng} {
+    variable agc_frequencies
+    return [lmap frequency $agc_frequencies {expr {$frequency * [range_frequency $rng] / [range_frequency 0]}}]
+}
+
+# The amplitude where the error current of one agc run changes sign
+proc model::set_point {text frequency} {
+    variable amplitudes
+    set errors [printed $text [lmap k [lsearch -all $amplitudes *] {string cat g_err $k}]]
+    set previous {}
+    set k 0
+    foreach amplitude $amplitudes {
+        set error [dict get $errors g_err$k]
+        if {$previous ne {} && (([lindex $previous 1] < 0) != ($error < 0))} {
+            lassign $previous a0 e0
+            return [expr {$a0 - $e0 * ($amplitude - $a0) / ($error - $e0)}]
+        }
+        set previous [list $amplitude $error]
+        incr k
+    }
+    error "model: at [expr {$frequency / 1e6}] MHz the amplitude loop's error keeps one sign from [lindex $amplitudes 0] to [lindex $amplitudes end] V"
 }
 
 proc model::apf_names {} {
@@ -969,6 +1239,51 @@ proc model::transistor_run {folder header netlist code stop {signals v(vo1)} {tm
     append text ".control\nset wr_singlescale\nset wr_vecnames\nsave $signals\nrun\nwrdata wave.txt $signals\n.endc\n.end\n"
     write_run $folder $text
     return [start $folder $stop]
+}
+
+proc model::window {rng} {
+    variable windows
+    return [lindex $windows $rng]
+}
+
+# The coarse rule: the bank setting whose geometric middle sqrt(f(0) f(63)) lies
+# nearest the target. frequencies is a dict of setting to {f(0) f(63)}.
+proc model::nearest_setting {frequencies target} {
+    set best {}
+    dict for {cb pair} $frequencies {
+        lassign $pair low high
+        set distance [expr {abs(sqrt($low * $high) - $target)}]
+        if {$best eq {} || $distance < $best_distance} {
+            set best $cb
+            set best_distance $distance
+        }
+    }
+    if {$best eq {}} {
+        error "model: no bank setting to choose from"
+    }
+    return $best
+}
+
+# The coarse rule on the model in one range, as the tester applies it: codes 0 and
+# 63 at every setting. Returns {setting frequencies}, frequencies a dict of setting
+# to {f(0) f(63)}, and leaves each run's record under work.
+proc model::coarse_setting {work card vdd rng} {
+    lassign [window $rng] start stop
+    set channels {}
+    foreach cb {0 1 2 3} {
+        foreach code {0 63} {
+            dict set channels $cb $code [model_run [file join $work cb${cb}_code$code] $card $vdd $code $stop 0 2n $cb $rng]
+        }
+    }
+    set frequencies {}
+    dict for {cb runs} $channels {
+        set pair {}
+        dict for {code channel} $runs {
+            lappend pair [frequency [finish $channel wave.txt] $start]
+        }
+        dict set frequencies $cb $pair
+    }
+    return [list [nearest_setting $frequencies [range_frequency $rng]] $frequencies]
 }
 
 # Vo1's frequency over whole cycles from start, crossing its own mean
