@@ -70,6 +70,9 @@ module siaquad(vdd, vss, iref, en, tm, d0, d1, d2, d3, d4, d5, cb0, cb1, rng, vo
     parameter real ap0 = 0.6;
     parameter real vo20 = 0.6;
 
+    // OTA currents the laws below were fitted over
+    parameter real law_low = 2e-6 from (0:inf), law_high = 48e-6 from (0:inf);
+
     // OTA1 on the all-pass filter: gm, linear range and lag against its current
     parameter real gm1_c0 = -8.8, gm1_c1 = 0.7, gm1_c2 = 0.0, gm1_c3 = 0.0;
     parameter real vl1_c0 = 0.28, vl1_c1 = 0.0, vl1_c2 = 0.0, vl1_c3 = 0.0;
@@ -218,8 +221,10 @@ module siaquad(vdd, vss, iref, en, tm, d0, d1, d2, d3, d4, d5, cb0, cb1, rng, vo
         iota2 = max(i2 + iagc, 1e-9);
 
         // OTA laws at the two currents
-        u1 = ln(max(i1, 1e-9) / 10e-6);
-        u2 = ln(iota2 / 10e-6);
+        // The laws hold only over the currents they were fitted at. EN low takes the
+        // currents to zero, where a cubic in ln(I) would run away.
+        u1 = ln(min(max(i1, law_low), law_high) / 10e-6);
+        u2 = ln(min(max(iota2, law_low), law_high) / 10e-6);
         gm1 = exp(`LAW(gm1_c0, gm1_c1, gm1_c2, gm1_c3, u1));
         vl1 = `LAW(vl1_c0, vl1_c1, vl1_c2, vl1_c3, u1);
         tau1 = max(`LAW(tau1_c0, tau1_c1, tau1_c2, tau1_c3, u1), 0.0);

@@ -523,8 +523,7 @@ proc model::rest_deck {folder header netlist vdd} {
     foreach setting [bank_settings] {
         lassign $setting cb rng
         set frequency [bank_frequency $rng]
-        append text "alter vcb0 dc = [expr {$vdd * ($cb & 1)}]\nalter vcb1 dc = [expr {$vdd * ($cb >> 1)}]\n"
-        append text "alter vrng dc = [expr {$vdd * $rng}]\n"
+        append text [bank_alter $vdd $cb $rng]
         append text "alter vxs acmag = 1\nac lin 1 $frequency $frequency\n"
         append text [print_complex p_xx_$cb$rng i(vmx0)]
         append text [print_complex p_zx_$cb$rng i(vmz0)]
@@ -732,7 +731,8 @@ proc model::static_grid {which x0} {
     return [list $half [expr {$half / 6.0}] [expr {$x0 + $low}] [expr {$x0 + $high + 1e-9}] 0.025]
 }
 
-# The amplitude loop's error current against the amplitude of x, its integrator held
+# The amplitude loop's error current against the amplitude of the sensed signal,
+# its integrator held, at one frequency in one range
 proc model::agc_deck {folder header netlist vdd levels frequency rng} {
     variable amplitudes
     variable sensed
@@ -798,7 +798,6 @@ proc model::characterise {work header netlist vdd} {
     variable currents
     variable nominal
     variable f_block
-    variable amplitudes
     variable static_cm
     variable static_vd
     set omega [expr {2.0 * acos(-1) * $f_block}]
@@ -825,7 +824,6 @@ proc model::characterise {work header netlist vdd} {
     apf_deck $folder_a $header $netlist $vdd $levels
     set folder_b [file join $work integrator]
     integrator_deck $folder_b $header $netlist $vdd $levels
-    variable agc_frequencies
     set channel_a [start $folder_a]
     set channel_b [start $folder_b]
     foreach which {1 2} {
@@ -1051,6 +1049,8 @@ proc model::characterise {work header netlist vdd} {
     dict set p cm_high $cm_high
     dict set p vd1_max [lindex $static_vd 0]
     dict set p vd2_max [lindex $static_vd 1]
+    dict set p law_low [tcl::mathfunc::min {*}$currents]
+    dict set p law_high [tcl::mathfunc::max {*}$currents]
     return $p
 }
 
@@ -1268,7 +1268,10 @@ proc model::nearest_setting {frequencies target} {
 # 63 at every setting. Returns {setting frequencies}, frequencies a dict of setting
 # to {f(0) f(63)}, and leaves each run's record under work.
 proc model::coarse_setting {work card vdd rng} {
+    # The outer settings run down to 0.87 MHz at slow, code 0, so these runs go on
+    # for three windows to count at least two whole cycles.
     lassign [window $rng] start stop
+    set stop [expr {$start + 3.0 * ($stop - $start)}]
     set channels {}
     foreach cb {0 1 2 3} {
         foreach code {0 63} {
