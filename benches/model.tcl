@@ -40,7 +40,8 @@ if {[catch {
     set worst {}
     foreach code $codes {
         set model_data [dict get $model_records $code]
-        set model_f [model::frequency $model_data $start]
+        # the rule's runs are longer, so both sides count cycles in the same window
+        set model_f [model::frequency $model_data $start $stop]
         set transistor_f [model::frequency [model::finish [dict get $transistors $code] wave.txt] $start]
         set error [expr {100.0 * ($model_f / $transistor_f - 1.0)}]
         puts [format "model_f_code%d_mhz = %.6g" $code [expr {$model_f / 1e6}]]

@@ -202,4 +202,18 @@ test set-point-one-sign {an error current that keeps one sign is refused} -body 
     model::set_point $text 2e6
 } -returnCodes error -match glob -result {*keeps one sign*}
 
+test frequency-window {Vo1's frequency counted within a window, a later tone left out} -body {
+    set times {}
+    set values {}
+    for {set k 0} {$k <= 4000} {incr k} {
+        set t [expr {$k * 5e-9}]
+        set f [expr {$t < 12e-6 ? 1e6 : 1.5e6}]
+        lappend times $t
+        lappend values [expr {0.6 + 0.1 * sin(2.0 * acos(-1) * $f * $t)}]
+    }
+    set data [dict create time $times v(vo1) $values]
+    list [format %.4f [expr {[model::frequency $data 2e-6 11.9e-6] / 1e6}]] \
+        [expr {abs([model::frequency $data 2e-6] / 1e6 - 1.0) > 0.01}]
+} -result {1.0000 1}
+
 cleanupTests

@@ -1289,10 +1289,13 @@ proc model::coarse_setting {work card vdd rng} {
     return [list [nearest_setting $frequencies [range_frequency $rng]] $frequencies]
 }
 
-# Vo1's frequency over whole cycles from start, crossing its own mean
-proc model::frequency {data start} {
+# Vo1's frequency over whole cycles from start (up to stop when given), crossing its own mean
+proc model::frequency {data start {stop {}}} {
     set times [wave::column $data time]
     set vo1 [wave::column $data v(vo1)]
+    if {$stop ne {}} {
+        lassign [wave::window $times $vo1 $start $stop] times vo1
+    }
     lassign [wave::window $times $vo1 $start [lindex $times end]] - window
     set level [expr {[tcl::mathop::+ {*}$window] / double([llength $window])}]
     return [lindex [wave::frequency $times $vo1 $level $start 2] 0]
