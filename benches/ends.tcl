@@ -29,7 +29,7 @@ if {[catch {
             puts [format "setting%d_f_code%d_mhz = %.6g" $setting $code [expr {$frequency / 1e6}]]
         }
     }
-    set kept [model::coarse_setting $ends $target]
+    set kept [model::nearest_setting $ends $target]
     puts "kept_setting = $kept"
 
     set channels {}

@@ -80,25 +80,17 @@ proc model_frequencies {key range setting codes} {
     return $result
 }
 
-# Coarse rule on the model: codes 0 and 63 at every setting
+# Coarse rule on the model, with every setting's ends printed
 proc model_setting {key range} {
     global work vdd cards
-    set channels {}
-    foreach setting {0 1 2 3} {
-        foreach code {0 63} {
-            dict set channels $setting $code [model::model_run [file join $work $key r$range model_cb${setting}_code$code] \
-                [dict get $cards $key] $vdd $code [range_value $range stop] 0 [range_value $range step] $setting $range]
+    lassign [model::coarse_setting [file join $work $key r$range coarse] [dict get $cards $key] $vdd $range] \
+        setting frequencies
+    dict for {cb pair} $frequencies {
+        foreach code {0 63} frequency $pair {
+            puts [format "model_%s%s_cb%d_code%d_mhz = %.6g" $key [range_value $range suffix] $cb $code [expr {$frequency / 1e6}]]
         }
     }
-    set ends {}
-    dict for {setting codes} $channels {
-        foreach code {0 63} {
-            set frequency [model::frequency [model::finish [dict get $codes $code] wave.txt] [range_value $range start]]
-            dict lappend ends $setting $frequency
-            puts [format "model_%s%s_cb%d_code%d_mhz = %.6g" $key [range_value $range suffix] $setting $code [expr {$frequency / 1e6}]]
-        }
-    }
-    return [model::coarse_setting $ends [range_value $range target]]
+    return $setting
 }
 
 # 6-bit successive search on the model: keep a bit while the frequency stays at or under target

@@ -46,6 +46,9 @@ module siaquad(vdd, vss, iref, en, tm, d0, d1, d2, d3, d4, d5, cb0, cb1, rng, vo
         c12_4 = 0.0, c12_5 = 0.0, c12_6 = 0.0, c12_7 = 0.0;
     parameter real g1_0 = 0.0, g1_1 = 0.0, g1_2 = 0.0, g1_3 = 0.0,
         g1_4 = 0.0, g1_5 = 0.0, g1_6 = 0.0, g1_7 = 0.0;
+    // the rest of the top level on ap (the amplitude detector's coupling), each range,
+    // beyond what DDA1's own fit carries
+    parameter real g_ap = 0.0, c_ap = 0.0, g_ap_high = 0.0, c_ap_high = 0.0;
     parameter real g2_0 = 0.0, g2_1 = 0.0, g2_2 = 0.0, g2_3 = 0.0,
         g2_4 = 0.0, g2_5 = 0.0, g2_6 = 0.0, g2_7 = 0.0;
 
@@ -271,6 +274,8 @@ module siaquad(vdd, vss, iref, en, tm, d0, d1, d2, d3, d4, d5, cb0, cb1, rng, vo
         I(pair1, vss) <+ dda1_tau * ddt(V(pair1, vss));
         I(ap, vss) <+ -1e-6 * V(pair1, vss) - dda1_i * tanh((V(vo1, ap) - (z0 - ap0)) / dda1_vl);
         I(ap, vss) <+ dda1_g * (V(ap, vss) - ap0) + dda1_c * ddt(V(ap, vss));
+        I(ap, vss) <+ ((1.0 - br) * g_ap + br * g_ap_high) * (V(ap, vss) - ap0)
+            + ((1.0 - br) * c_ap + br * c_ap_high) * ddt(V(ap, vss));
         I(ap, vss) <+ `LAW(g2aa_c0, g2aa_c1, g2aa_c2, g2aa_c3, u2) * (V(ap, vss) - ap0)
             + `LAW(c2aa_c0, c2aa_c1, c2aa_c2, c2aa_c3, u2) * ddt(V(ap, vss));
         I(ap, vss) <+ `LAW(g2ax_c0, g2ax_c1, g2ax_c2, g2ax_c3, u2) * (V(x, vss) - x0)

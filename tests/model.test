@@ -96,6 +96,14 @@ test coarse-rule-not-code-32 {the rule reads sqrt(f(0) f(63)), not the middle co
     model::nearest_setting {1 {1.70e6 2.60e6} 2 {1.62e6 2.48e6}} 2.0e6
 } -result 2
 
+test coarse-rule-garbled {a setting without two frequencies is an error} -body {
+    model::nearest_setting {0 {1.7e6 2.5e6} 1 {1.5e6}} 2.0e6
+} -returnCodes error -match glob -result {*no frequency pair*}
+
+test coarse-rule-other-range {the 1.00 MHz range judges against its own frequency} -body {
+    model::nearest_setting {0 {0.90e6 1.35e6} 1 {0.81e6 1.22e6} 2 {0.73e6 1.10e6}} 1.0e6
+} -result 1
+
 test coarse-rule-empty {no setting to choose from is an error} -body {
     model::nearest_setting {} 2.0e6
 } -returnCodes error -result {model: no bank setting to choose from}

@@ -29,9 +29,12 @@ namespace eval model {
     # The amplitude detector: the top-level nets it senses (their difference when
     # two), the amplitudes of that signal its set point is searched over, and the
     # loop filter node held while it is characterised. These follow the bias block.
-    variable sensed {x}
+    variable sensed {x ap}
     variable amplitudes {0.08 0.11 0.14 0.17 0.20 0.24 0.28}
     variable agc_integrator xbias.vint
+    # the start-up latch's nodes, held at run (hold low, run high), so that the error
+    # transconductor is on and the preset switch is open
+    variable agc_run {xbias.hold 0 xbias.run 1}
     # the set point's frequencies in the 2.00 MHz range, scaled to the other range
     variable agc_frequencies {1.25e6 2.75e6}
 
@@ -446,7 +449,7 @@ proc model::rest_copy {copy tm pin level} {
     }
     append text "viagc$copy iagc$copy 0 $pin\n"
     # ap and VO2 carry only their wire loads here, so they are held
-    append text "vap$copy ap$copy 0 $level\nvvo2_$copy vo2_$copy 0 $level\n"
+    append text "vap$copy ap$copy 0 dc $level ac 0\nvvo2_$copy vo2_$copy 0 $level\n"
     # the amplitude loop's integrator held low: the whole steered current on IAGC
     variable agc_integrator
     append text "vint$copy xp$copy.$agc_integrator 0 0\n"
@@ -532,6 +535,14 @@ proc model::rest_deck {folder header netlist vdd} {
         append text [print_complex p_zz_$cb$rng i(vmz0)]
         append text "alter vzs acmag = 0\n"
     }
+    # what the rest puts on ap (the amplitude detector's coupling), in each range
+    foreach rng {0 1} {
+        set frequency [bank_frequency $rng]
+        append text [bank_alter $vdd 1 $rng]
+        append text "alter vap0 acmag = 1\nac lin 1 $frequency $frequency\n"
+        append text [print_complex p_aa_$rng -i(vap0)]
+        append text "alter vap0 acmag = 0\n"
+    }
     append text [bank_alter $vdd]
     # steered current at its floor
     append text "alter vint0 dc = $vdd\nop\nlet iagc_floor = -i(viagc0)\nprint iagc_floor\n"
@@ -605,8 +616,13 @@ proc model::apf_deck {folder header netlist vdd levels} {
         foreach load [loads_on $lines ap] {
             append text "[rename $load $map _$copy]\n"
         }
+        # the amplitude detector's coupling on ap, as the rest deck measured it in
+        # the 2.00 MHz range, so that DDA1's lag is fitted with its real load
+        append text "cdet$copy ap$copy 0 [expr {[dict get $levels p_aa_0_im] / (2.0 * acos(-1) * $f_block)}]\n"
+        append text "rdet$copy ap$copy apl [expr {1.0 / [dict get $levels p_aa_0_re]}]\n"
         incr copy
     }
+    append text "vapl apl 0 $x0\n"
     # DDA1 with its output held apart from its feedback input, for the pairs' range
     variable nominal
     set map [dict create vss 0 x xs vo1 zs ap apd ib1 iod idda1 idd]
@@ -737,6 +753,7 @@ proc model::agc_deck {folder header netlist vdd levels frequency rng} {
     variable amplitudes
     variable sensed
     variable agc_integrator
+    variable agc_run
     set x0 [dict get $levels x_open]
     set pin [expr {$vdd - 0.5}]
     set text [deck_head "Amplitude detector and error amplifier against the amplitude of [join $sensed { - }]" $header $netlist]
@@ -747,6 +764,7 @@ proc model::agc_deck {folder header netlist vdd levels frequency rng} {
     }
     append text [bank_sources $vdd 1 $rng]
     set copy 0
+    set latches 0
     foreach amplitude $amplitudes {
         append text "iref$copy 0 iref$copy 10u\nrsrc$copy iref$copy 0 10Meg\ncsrc$copy iref$copy 0 1p\n"
         # the sensed nets share the swing, the others sit at their levels
@@ -766,11 +784,19 @@ proc model::agc_deck {folder header netlist vdd levels frequency rng} {
             append text "v${net}_$copy ${net}_$copy 0 $pin\n"
         }
         append text "vint$copy xg$copy.$agc_integrator 0 [dict get $levels vrefa]\n"
+        foreach {node high} $agc_run {
+            append text "vlatch[incr latches] xg$copy.$node 0 [expr {$high * $vdd}]\n"
+        }
         incr copy
     }
     # whole periods of the lower frequency in either range
     set scale [expr {[range_frequency 0] / [range_frequency $rng]}]
-    append text ".tran 5n [expr {10e-6 * $scale}]\n.control\nrun\n"
+    # only the error currents are kept: every node of seven copies ran to 2.8 GB
+    set saved {}
+    for {set k 0} {$k < $copy} {incr k} {
+        lappend saved i(vint$k)
+    }
+    append text ".tran 5n [expr {10e-6 * $scale}]\n.control\nsave $saved\nrun\n"
     for {set k 0} {$k < $copy} {incr k} {
         append text "meas tran g_err$k avg i(vint$k) from=[expr {6e-6 * $scale}] to=[expr {10e-6 * $scale}]\nprint g_err$k\n"
     }
@@ -812,6 +838,7 @@ proc model::characterise {work header netlist vdd} {
             lappend names ${vector}_[join $setting {}]_re ${vector}_[join $setting {}]_im
         }
     }
+    lappend names p_aa_0_re p_aa_0_im p_aa_1_re p_aa_1_im
     set rest [printed $text $names]
     set levels $rest
     set folder_t [file join $work tm]
@@ -873,6 +900,17 @@ proc model::characterise {work header netlist vdd} {
         incr index
     }
     dict set p c_tm [expr {([dict get $tm t_zz1_im] - [dict get $tm t_zz0_im]) / $omega}]
+    foreach rng {0 1} suffix {{} _high} {
+        set omega_s [expr {2.0 * acos(-1) * [bank_frequency $rng]}]
+        dict set p g_ap$suffix [dict get $rest p_aa_${rng}_re]
+        dict set p c_ap$suffix [expr {[dict get $rest p_aa_${rng}_im] / $omega_s}]
+    }
+    # DDA1's fit carries the 2.00 MHz range's coupling, so the model adds only the
+    # difference in the other range
+    foreach name {g_ap c_ap} {
+        dict set p ${name}_high [expr {[dict get $p ${name}_high] - [dict get $p $name]}]
+        dict set p $name 0.0
+    }
 
     # DAC: base and bit currents by least squares over every code
     set i1 {}
@@ -1194,28 +1232,6 @@ proc model::card {p name} {
     return $text
 }
 
-# The coarse rule: the setting whose geometric middle sqrt(f(0) f(63)) lies nearest
-# the range's frequency, from a dict of setting to {f0 f63}
-proc model::coarse_setting {ends target} {
-    if {[dict size $ends] == 0} {
-        error "model: no setting to choose from"
-    }
-    set kept {}
-    dict for {setting pair} $ends {
-        if {[llength $pair] != 2 || ![string is double -strict [lindex $pair 0]]
-                || ![string is double -strict [lindex $pair 1]] || min([lindex $pair 0], [lindex $pair 1]) <= 0} {
-            error "model: setting $setting has no frequency pair ($pair)"
-        }
-        lassign $pair f0 f63
-        set distance [expr {abs(log(sqrt($f0 * $f63) / $target))}]
-        if {$kept eq {} || $distance < $best} {
-            set kept $setting
-            set best $distance
-        }
-    }
-    return $kept
-}
-
 # oscillator runs
 
 # The bench harness with the model in place of the transistors
@@ -1269,19 +1285,23 @@ proc model::window {rng} {
 }
 
 # The coarse rule: the bank setting whose geometric middle sqrt(f(0) f(63)) lies
-# nearest the target. frequencies is a dict of setting to {f(0) f(63)}.
+# nearest the target, as a ratio. frequencies is a dict of setting to {f(0) f(63)}.
 proc model::nearest_setting {frequencies target} {
+    if {[dict size $frequencies] == 0} {
+        error "model: no bank setting to choose from"
+    }
     set best {}
     dict for {cb pair} $frequencies {
+        if {[llength $pair] != 2 || ![string is double -strict [lindex $pair 0]]
+                || ![string is double -strict [lindex $pair 1]] || min([lindex $pair 0], [lindex $pair 1]) <= 0} {
+            error "model: setting $cb has no frequency pair ($pair)"
+        }
         lassign $pair low high
-        set distance [expr {abs(sqrt($low * $high) - $target)}]
+        set distance [expr {abs(log(sqrt($low * $high) / $target))}]
         if {$best eq {} || $distance < $best_distance} {
             set best $cb
             set best_distance $distance
         }
-    }
-    if {$best eq {}} {
-        error "model: no bank setting to choose from"
     }
     return $best
 }
