@@ -198,8 +198,12 @@ if {[catch {
     }
     run_and_finish $first
 
-    # The bound is the model's error at the pick plus half the largest model step
-    # around it. Every code whose model frequency lies within it of the target runs.
+    # The model's frequencies near the pick are corrected by its error there. What
+    # is left is how much that error moves within four codes. The model bench shows
+    # it moving by about 1% at most over all 63, so 0.25% is allowed. The bound is that
+    # plus half the largest model step around the pick, and every code whose
+    # corrected frequency lies within it of the target runs.
+    set residual 0.0025
     set second {}
     set errors {}
     foreach case $cases {
@@ -217,7 +221,7 @@ if {[catch {
         foreach code [lrange $near 1 end] {
             set step [expr {max($step, abs([dict get $model_f $code] / [dict get $model_f [expr {$code - 1}]] - 1.0))}]
         }
-        set bound [expr {abs($error) + 0.5 * $step}]
+        set bound [expr {$residual + 0.5 * $step}]
         set suffix [range_value $range suffix]
         puts [format "model_%s%s_error_pct = %.4g" $key $suffix [expr {100.0 * $error}]]
         puts [format "bound_%s%s_pct = %.4g" $key $suffix [expr {100.0 * $bound}]]
