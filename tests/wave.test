@@ -147,4 +147,35 @@ test settling-short-fails {too few settled cycles are refused} -body {
     wave::settling $t $v 0.6 0.0 19e-6
 } -returnCodes error -match glob -result {*whole cycles*}
 
+test interpolate-cubic-exact {a cubic is read back exactly between uneven samples} -body {
+    set t {0.0 0.3 1.1 1.5 2.6 3.0 4.2}
+    set v [lmap x $t {expr {1.0 - 2.0 * $x + 0.5 * $x ** 3}}]
+    set index 0
+    set value [wave::interpolate_cubic $t $v 1.9 index]
+    expr {abs($value - (1.0 - 3.8 + 0.5 * 1.9 ** 3)) < 1e-12}
+} -result 1
+
+test interpolate-cubic-closer {on an uneven grid a sine reads closer than by the linear rule} -body {
+    set t {}
+    set x 0.0
+    set k 0
+    while {$x < 1e-6} {
+        lappend t $x
+        set x [expr {$x + ($k % 3 == 0 ? 3e-9 : 1e-9)}]
+        incr k
+    }
+    set v [lmap time $t {expr {sin(2 * acos(-1) * 2e6 * $time)}}]
+    set cubic 0.0
+    set linear 0.0
+    set i 0
+    set j 0
+    for {set n 0} {$n < 400} {incr n} {
+        set time [expr {0.1e-6 + $n * 2e-9}]
+        set exact [expr {sin(2 * acos(-1) * 2e6 * $time)}]
+        set cubic [expr {max($cubic, abs([wave::interpolate_cubic $t $v $time i] - $exact))}]
+        set linear [expr {max($linear, abs([wave::interpolate $t $v $time j] - $exact))}]
+    }
+    expr {$cubic < $linear / 20.0}
+} -result 1
+
 cleanupTests

@@ -181,7 +181,7 @@ proc plots::spectrum {times signals frequency start cycles} {
         set im {}
         set index 0
         for {set n 0} {$n < $count} {incr n} {
-            set sample [wave::interpolate $times $values [expr {$start + $n * $step}] index]
+            set sample [wave::interpolate_cubic $times $values [expr {$start + $n * $step}] index]
             lappend re [expr {$sample * 0.5 * (1.0 - cos(2.0 * $pi * $n / $count))}]
             lappend im 0.0
         }

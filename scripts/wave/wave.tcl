@@ -126,6 +126,32 @@ proc wave::interpolate {times values time indexVar} {
     return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
 }
 
+# Four-point Lagrange interpolation on a sorted time list, from a running index.
+# Linear interpolation of ngspice's uneven steps leaves spurs near -100 dBc, which
+# a spectrum plot shows; the cubic takes them well under that. The first and last
+# intervals fall back to linear.
+proc wave::interpolate_cubic {times values time indexVar} {
+    upvar 1 $indexVar index
+    set count [llength $times]
+    set linear [interpolate $times $values $time index]
+    if {$index < 1 || $index > $count - 3} {
+        return $linear
+    }
+    set result 0.0
+    for {set j -1} {$j <= 2} {incr j} {
+        set tj [lindex $times [expr {$index + $j}]]
+        set weight 1.0
+        for {set m -1} {$m <= 2} {incr m} {
+            if {$m != $j} {
+                set tm [lindex $times [expr {$index + $m}]]
+                set weight [expr {$weight * ($time - $tm) / ($tj - $tm)}]
+            }
+        }
+        set result [expr {$result + $weight * [lindex $values [expr {$index + $j}]]}]
+    }
+    return $result
+}
+
 # Amplitude and phase (degrees, cosine reference at start) of harmonics 1..count
 # of frequency over exactly cycles periods from start. The record is resampled
 # onto a uniform grid, because ngspice's time steps are not uniform.
