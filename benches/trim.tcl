@@ -307,7 +307,10 @@ if {[catch {
     }
     foreach range {0 1} {
         lassign [dict get $trims [list corner $range]] setting code
-        set result [settled_figures [dict get $records corner $range $setting $code] [range_value $range settled]]
+        # the kept record under a fixed name, for the datasheet's plots
+        set record [file join $work kept[range_value $range suffix].txt]
+        file copy -force [dict get $records corner $range $setting $code] $record
+        set result [settled_figures $record [range_value $range settled]]
         dict set result startup_us [startup_us $result $enable]
         dict set result settle_us [settle_us $result $enable [range_value $range settled]]
         set suffix [range_value $range suffix]
