@@ -31,10 +31,10 @@ namespace eval model {
     # loop filter node held while it is characterised. These follow the bias block.
     variable sensed {x ap}
     variable amplitudes {0.08 0.11 0.14 0.17 0.20 0.24 0.28}
-    variable agc_integrator xbias.vint
+    variable agc_integrator vint
     # the start-up latch's nodes, held at run (hold low, run high), so that the error
     # transconductor is on and the preset switch is open
-    variable agc_run {xbias.hold 0 xbias.run 1}
+    variable agc_run {hold 0 run 1}
     # the set point's frequencies in the 2.00 MHz range, scaled to the other range
     variable agc_frequencies {1.25e6 2.75e6}
 
@@ -452,7 +452,7 @@ proc model::rest_copy {copy tm pin level} {
     append text "vap$copy ap$copy 0 dc $level ac 0\nvvo2_$copy vo2_$copy 0 $level\n"
     # the amplitude loop's integrator held low: the whole steered current on IAGC
     variable agc_integrator
-    append text "vint$copy xp$copy.$agc_integrator 0 0\n"
+    append text "vint$copy xp$copy.xbias.$agc_integrator 0 0\n"
     return $text
 }
 
@@ -748,44 +748,49 @@ proc model::static_grid {which x0} {
 }
 
 # The amplitude loop's error current against the amplitude of the sensed signal,
-# its integrator held, at one frequency in one range
+# its integrator held, at one frequency in one range. Each amplitude gets the bias
+# block alone with the top level's detector divider: seven copies of the whole
+# rest of the top level took 2.4 GB a deck.
 proc model::agc_deck {folder header netlist vdd levels frequency rng} {
     variable amplitudes
     variable sensed
     variable agc_integrator
     variable agc_run
+    set lines [top_lines]
+    set bias [instance $lines xbias]
+    set dividers [loads_on $lines {vdca vdc vpre}]
     set x0 [dict get $levels x_open]
     set pin [expr {$vdd - 0.5}]
     set text [deck_head "Amplitude detector and error amplifier against the amplitude of [join $sensed { - }]" $header $netlist]
-    append text ".include [file join [file dirname $folder] rest rest.spice]\n"
-    append text "vdd vdd 0 {vdd}\nven en 0 {vdd}\nvtm tm 0 0\n"
-    for {set bit 0} {$bit < 6} {incr bit} {
-        append text "vd$bit d$bit 0 0\n"
-    }
-    append text [bank_sources $vdd 1 $rng]
+    append text "vdd vdd 0 {vdd}\nven en 0 {vdd}\nvrng rng 0 [expr {$vdd * $rng}]\n"
+    append text "vrefa vrefa 0 [dict get $levels vrefa]\n"
     set copy 0
     set latches 0
     foreach amplitude $amplitudes {
         append text "iref$copy 0 iref$copy 10u\nrsrc$copy iref$copy 0 10Meg\ncsrc$copy iref$copy 0 1p\n"
         # the sensed nets share the swing, the others sit at their levels
-        foreach net {VO1 VO2 x ap} node [list z$copy vo2_$copy x$copy ap$copy] {
-            set level [expr {$net eq "VO2" ? [dict get $levels vref] : $x0}]
+        foreach net {x ap} node [list x$copy ap$copy] {
             set index [lsearch -exact $sensed $net]
             if {$index < 0} {
-                append text "v$node $node 0 $level\n"
+                append text "v$node $node 0 $x0\n"
             } else {
                 set share [expr {($index == 0 ? 1.0 : -1.0) * $amplitude / [llength $sensed]}]
-                append text "v$node $node 0 sin($level $share $frequency)\n"
+                append text "v$node $node 0 sin($x0 $share $frequency)\n"
             }
         }
-        append text "xg$copy vdd 0 iref$copy en tm d0 d1 d2 d3 d4 d5 cb0 cb1 rng z$copy vo2_$copy x$copy ap$copy"
-        append text " ib1_$copy ib2_$copy iagc$copy idda1_$copy idda2_$copy vref$copy vrefa$copy vdc$copy siaquad_rest\n"
-        foreach net {ib1 ib2 iagc idda1 idda2} {
+        set map [dict create vss 0 vdde vdd vsse 0 x x$copy ap ap$copy iref iref$copy enb enb$copy \
+            vdc vdc$copy vdca vdca$copy vpre vpre$copy]
+        foreach net {idac idda1 idda2 ib2 icmp} {
+            dict set map $net ${net}_$copy
             append text "v${net}_$copy ${net}_$copy 0 $pin\n"
         }
-        append text "vint$copy xg$copy.$agc_integrator 0 [dict get $levels vrefa]\n"
+        append text "[rename $bias $map _$copy]\n"
+        foreach line $dividers {
+            append text "[rename $line $map _$copy]\n"
+        }
+        append text "vint$copy xbias_$copy.$agc_integrator 0 [dict get $levels vrefa]\n"
         foreach {node high} $agc_run {
-            append text "vlatch[incr latches] xg$copy.$node 0 [expr {$high * $vdd}]\n"
+            append text "vlatch[incr latches] xbias_$copy.$node 0 [expr {$high * $vdd}]\n"
         }
         incr copy
     }
