@@ -5,7 +5,7 @@
 * VCAS, and R drops it by about 0.33 V to the unit gate VBN. A longer R (0.6 V)
 * left the bias block's feed pfet 130 mV of headroom at slow.
 * 17 reference units give 0.44 uA a unit. With the output mirror at one half,
-* I_B1 runs from 6.5 uA at code 0 to 20.5 uA at code 63 (29 base units).
+* I_B1 runs from about 6.0 uA at code 0 to 20.0 uA at code 63 (27 base units).
 xres IREFD VBN VSS sky130_fd_pr__res_high_po w=0.35 l=44
 xrefcas VBN IREFD REFD VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=17
 xref REFD VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=17
@@ -15,7 +15,7 @@ xarray DBASE DB0 DB1 DB2 DB3 DB4 DB5 VBN VSS dac_array
 
 * Array cascodes. One W=1 L=1 per unit, as in the reference, so every unit
 * drain sits at REFD. The base count must follow the array's base.
-xcasbase SUM IREFD DBASE VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=29
+xcasbase SUM IREFD DBASE VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=27
 xcas0 C0 IREFD DB0 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 xcas1 C1 IREFD DB1 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
 xcas2 C2 IREFD DB2 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4

@@ -1,10 +1,10 @@
 #!/usr/bin/env tclsh
 # Types out cells/dac_array.spice: tclsh cells/dac_array.tcl > cells/dac_array.spice
 
-# I(63)/I(0) = 92/29 gives f(63)/f(0) of 1.39 (fast) to 1.49 (slow). The step at
-# slow is 1.08% at code 6 and falls under 1% well below code 14, the lowest that the
-# coarse rule can keep.
-set base 29
+# I(63)/I(0) = 90/27. At 29 base units code 0 missed 1.80 MHz at ff, -20 C with
+# res and cap low, where the bank runs out at its highest setting; 27 widens the
+# fine range and lowers its middle by about 1.5%.
+set base 27
 set unit "sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58"
 
 puts "* DAC unit array with $base base units and binary groups of 1 to 32 units"
