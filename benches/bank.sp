@@ -52,6 +52,13 @@ cpx px xdut.x 1
 vpz pz 0 dc 0 ac 0
 cpz pz vo1 1
 
+* One bank alone for the real part of its own switches. Its top is an AC source
+* at 0 V DC, which the MIM blocks from the switches. In the whole circuit RNG also
+* doubles the amplitude loop's return resistors on x, whose change would read as
+* the copy's switch.
+vbank tbank 0 dc 0 ac 1
+xbank tbank 0 vdd cb0 cb1 rng en cap_bank
+
 * Source stepping finds the loop's DC point in about half the time that gmin
 * stepping takes, and each of the sixteen AC runs redoes it.
 .option gminsteps=0
@@ -67,6 +74,8 @@ let cx = vector(16) * 0
 let gx = vector(16) * 0
 let cz = vector(16) * 0
 let gz = vector(16) * 0
+let cb = vector(16) * 0
+let gb = vector(16) * 0
 let setting = 0
 while setting < 8
   let level = supply * (setting % 2)
@@ -86,6 +95,11 @@ while setting < 8
   let gx[setting] = real(y[2])
   let cx[setting + 8] = imag(y[0]) / (2 * pi * 1e6)
   let gx[setting + 8] = real(y[0])
+  let y = -{$point}.i(vbank)
+  let cb[setting] = imag(y[2]) / (2 * pi * 2e6)
+  let gb[setting] = real(y[2])
+  let cb[setting + 8] = imag(y[0]) / (2 * pi * 1e6)
+  let gb[setting + 8] = real(y[0])
   destroy $point
 
   alter vpx acmag = 0
@@ -160,9 +174,9 @@ let c2_c1_least = (vecmin(c2_c1_low) + vecmin(c2_c1_high) - abs(vecmin(c2_c1_low
 let c2_c1_spread_pct = (c2_c1_most / c2_c1_least - 1) * 100
 print c2_c1_spread_pct
 
-* Switched real part as a phase, omega R_on C, of each group that a bit adds: the
-* coarse units at 2 MHz with RNG low, and with RNG high at 1 MHz the copy's fixed
-* part and the coarse units of both sets.
+* Switched real part as a phase, omega R_on C, of each group that a bit adds, on
+* the bank alone: the coarse units at 2 MHz with RNG low, and with RNG high at 1 MHz
+* the copy's fixed part and the coarse units of both sets.
 let on = vector(5)
 let off = vector(5)
 let omega = vector(5) * 0 + 2 * pi * 1e6
@@ -178,21 +192,16 @@ let off[3] = 12
 let off[4] = 12
 let omega[0] = 2 * pi * 2e6
 let omega[1] = 2 * pi * 2e6
-let phase = vector(10) * 0
+let phase = vector(5) * 0
 let group = 0
 while group < 5
   let a = on[group]
   let b = off[group]
-  let phase[group] = (gx[a] - gx[b]) / (omega[group] * (cx[a] - cx[b]))
-  let phase[group + 5] = (gz[a] - gz[b]) / (omega[group] * (cz[a] - cz[b]))
+  let phase[group] = (gb[a] - gb[b]) / (omega[group] * (cb[a] - cb[b]))
   let group = group + 1
 end
-let coarse_x = vecmax(abs(phase[0,1]))
-let coarse_z1 = vecmax(abs(phase[5,6]))
-let copy_x = vecmax(abs(phase[2,4]))
-let copy_z1 = vecmax(abs(phase[7,9]))
-let phase_coarse_mrad = (coarse_x + coarse_z1 + abs(coarse_x - coarse_z1)) / 2 * 1000
-let phase_1m_mrad = (copy_x + copy_z1 + abs(copy_x - copy_z1)) / 2 * 1000
+let phase_coarse_mrad = vecmax(abs(phase[0,1])) * 1000
+let phase_1m_mrad = vecmax(abs(phase[2,4])) * 1000
 let switch_phase_mrad = (phase_coarse_mrad + phase_1m_mrad + abs(phase_coarse_mrad - phase_1m_mrad)) / 2
 print phase_coarse_mrad phase_1m_mrad switch_phase_mrad
 .endc
