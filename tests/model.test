@@ -224,4 +224,45 @@ test frequency-window {Vo1's frequency counted within a window, a later tone lef
         [expr {abs([model::frequency $data 2e-6] / 1e6 - 1.0) > 0.01}]
 } -result {1.0000 1}
 
+# the machine's run tokens, in a folder of the test's own
+proc with_slots {count body} {
+    set saved [list $model::slots $model::jobs]
+    set model::slots [makeDirectory slots_test]
+    set model::jobs $count
+    try {
+        uplevel 1 $body
+    } finally {
+        removeDirectory slots_test
+        lassign $saved model::slots model::jobs
+    }
+}
+
+test slot-free {the first free token is taken and holds this process's pid} -body {
+    with_slots 2 {
+        set token [model::take_slot]
+        list [file tail $token] [string trim [viewFile $token]]
+    }
+} -result [list 0 [pid]]
+
+test slot-held {a token held by a running bench is left alone} -body {
+    with_slots 2 {
+        model::take_slot
+        file tail [model::take_slot]
+    }
+} -result 1
+
+test slot-stale {a token whose run has exited is taken back} -body {
+    with_slots 1 {
+        set pipe [open "|true" r]
+        set gone [pid $pipe]
+        close $pipe
+        makeFile $gone 0 $model::slots
+        file tail [model::take_slot]
+    }
+} -result 0
+
+test slot-none {no limit takes no token} -body {
+    with_slots 0 {model::take_slot}
+} -result {}
+
 cleanupTests

@@ -41,11 +41,21 @@ namespace eval model {
     # running ngspice processes: channel -> {folder stop pid}
     variable active {}
     variable runs 0
-    # at most this many ngspice processes at once (MODEL_JOBS, 0 for no limit)
-    variable jobs 0
-    if {[info exists ::env(MODEL_JOBS)] && [string is integer -strict $::env(MODEL_JOBS)]} {
+    # At most this many ngspice processes at once from all the project's benches
+    # on this machine (MODEL_JOBS, 0 for no limit; default one a core). signoff runs
+    # the three corners of trim, model and ends side by side, and each characterises
+    # with some twenty runs of up to 0.5 GB, which took more memory than the machine
+    # has. The runs share tokens in build/slots.
+    variable jobs
+    if {[info exists ::env(MODEL_JOBS)]} {
+        if {![string is integer -strict $::env(MODEL_JOBS)] || $::env(MODEL_JOBS) < 0} {
+            error "model: MODEL_JOBS takes a count of runs, not '$::env(MODEL_JOBS)'"
+        }
         set jobs $::env(MODEL_JOBS)
+    } else {
+        set jobs [exec nproc]
     }
+    variable slots [file join $root build slots]
 }
 
 # netlist text
@@ -123,12 +133,15 @@ proc model::loads_on {lines nets} {
     return $found
 }
 
-# The top level without the two VDDDAs and the divider, with IAGC on its own net
+# The top level without the two VDDDAs and the divider, with IAGC on its own net.
+# The loads on ap go with DDA1 in the all-pass deck, so they are left out here and
+# what the rest puts on ap is the amplitude detector's coupling alone.
 proc model::rest_subckt {lines} {
     set body {}
+    set ap_loads [loads_on $lines ap]
     foreach line $lines {
         set name [string tolower [lindex $line 0]]
-        if {$name in {xap xli xdiv}} {
+        if {$name in {xap xli xdiv} || $line in $ap_loads} {
             continue
         }
         if {$name eq "xbias"} {
@@ -158,34 +171,71 @@ proc model::write_run {folder text} {
 proc model::start {folder {stop 0}} {
     variable active
     variable runs
-    variable jobs
-    while {$jobs > 0 && [busy] >= $jobs} {
-        after 250
-    }
+    set token [take_slot]
     incr runs
     # ngspice's notes go to their own file, so that they never split a printed line
     set channel [open "|sh -c {cd $folder && exec ngspice -b run.sp > run.log 2> run.err}" r]
-    dict set active $channel [list $folder $stop [pid $channel]]
+    set pid [pid $channel]
+    if {$token ne {}} {
+        set handle [open $token w]
+        puts $handle $pid
+        close $handle
+    }
+    dict set active $channel [list $folder $stop $pid]
     return $channel
 }
 
-# Runs still going. ngspice has its output on files, so its channel reads end of file
-# at once; an exited run is a zombie until finish closes its channel.
-proc model::busy {} {
-    variable active
-    set count 0
-    dict for {channel run} $active {
-        set pid [lindex $run 2]
-        if {[catch {open /proc/$pid/stat r} handle]} {
-            continue
-        }
-        set status [read $handle]
-        close $handle
-        if {[lindex [string range $status [string last ")" $status]+1 end] 0] ne "Z"} {
-            incr count
-        }
+# A process that has not exited. An exited run is a zombie until finish closes
+# its channel, and it no longer holds its token.
+proc model::running {pid} {
+    if {![string is integer -strict $pid] || [catch {open /proc/$pid/stat r} handle]} {
+        return 0
     }
-    return $count
+    set status [read $handle]
+    close $handle
+    return [expr {[lindex [string range $status [string last ")" $status]+1 end] 0] ne "Z"}]
+}
+
+# A token's process: a run (sh that becomes ngspice) or a bench that is starting one.
+# A pid that the system has since given to another program does not hold it.
+proc model::holder {pid} {
+    if {![running $pid] || [catch {open /proc/$pid/comm r} handle]} {
+        return 0
+    }
+    set name [string trim [read $handle]]
+    close $handle
+    return [regexp {^(ngspice|sh|tclsh.*)$} $name]
+}
+
+# One of the machine's tokens: a file made only if it is not there, holding the pid
+# of the run (this process's own until the run has started). A token whose process
+# has exited is taken back. Returns the token's path, or {} with no limit.
+proc model::take_slot {} {
+    variable jobs
+    variable slots
+    if {$jobs == 0} {
+        return {}
+    }
+    file mkdir $slots
+    while 1 {
+        for {set slot 0} {$slot < $jobs} {incr slot} {
+            set token [file join $slots $slot]
+            if {![catch {open $token {WRONLY CREAT EXCL}} handle]} {
+                puts $handle [pid]
+                close $handle
+                return $token
+            }
+            if {[catch {open $token r} handle]} {
+                continue
+            }
+            set owner [string trim [read $handle]]
+            close $handle
+            if {$owner ne {} && ![holder $owner]} {
+                catch {file delete $token}
+            }
+        }
+        after 250
+    }
 }
 
 # ngspice can stop early and still exit 0, so a record must reach its stop time
