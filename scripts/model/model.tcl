@@ -53,7 +53,8 @@ namespace eval model {
         }
         set jobs $::env(MODEL_JOBS)
     } else {
-        set jobs [exec nproc]
+        # nproc alone follows OMP_NUM_THREADS, which signoff sets to 1 for ngspice
+        set jobs [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc]
     }
     variable slots [file join $root build slots]
 }
