@@ -117,10 +117,9 @@ model-range: build $(MODEL_RUNS)
 	signoff sim $(MODEL_RUNS) range --corner $(CORNER)
 
 # the model against transistor runs at other codes, the outer bank settings and the
-# 1.00 MHz range, into build/model/compare_CORNER.txt; MODEL_JOBS caps the ngspice runs
-MODEL_JOBS ?= 2
+# 1.00 MHz range, into build/model/compare_CORNER.txt
 model-compare: build $(MODEL_RUNS)
-	MODEL_JOBS=$(MODEL_JOBS) signoff sim $(MODEL_RUNS) compare --corner $(CORNER)
+	signoff sim $(MODEL_RUNS) compare --corner $(CORNER)
 
 # datasheet plots from recorded runs; each label names the source and the run
 PLOTS := tclsh doc/plots/plots.tcl

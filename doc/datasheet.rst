@@ -1,10 +1,10 @@
 Siaquad datasheet
 =================
 
-Siaquad is a 2.00 MHz quadrature oscillator for SKY130 (sky130A), trimmed per
-die on the production tester. It gives the I and Q reference of a low-IF
-receiver on two outputs, VO1 and VO2, which sit at VDD/3 and are 90 degrees
-apart.
+Siaquad is a quadrature oscillator for SKY130 (sky130A) with two ranges,
+2.00 MHz and 1.00 MHz, trimmed per die on the production tester. It gives the
+I and Q reference of a low-IF receiver on two outputs, VO1 and VO2, which sit
+at VDD/3 and are 90 degrees apart.
 
 Design
 ------
@@ -12,20 +12,32 @@ Design
 The loop is the VDDDA oscillator of "VDDDA – New 'Voltage Differencing'
 Device for Analog Signal Processing" (Herencsar, Sotner, Metin, Koton, Vrba),
 section 2. A first-order all-pass filter on VDDDA1 with C1 is cascaded with a
-lossy integrator on VDDDA2 with R and C2 (R = 12.4 kohm of res_high_po,
-C1 = C2 = 6.4 pF of cap_mim_m3_1). VO1 is the all-pass filter's capacitor node
-and VO2 is formed as x - z1 + vref, where x is the integrator node. We use this
-pair rather than the paper's all-pass output because it is in quadrature for
-every gm1, R and C, so the trim only has to hold the frequency. The amplitude
-ratio VO1/VO2 follows omega R C2, which the trim does not hold.
+lossy integrator on VDDDA2 with R and C2 (R = 12.4 kohm of res_high_po). VO1
+is the all-pass filter's capacitor node and VO2 is formed as x - z1 + vref,
+where x is the integrator node. We use this pair rather than the paper's
+all-pass output because it is in quadrature for every gm1, R and C, so the
+trim only has to hold the frequency. The loop oscillates at
 
-A 6-bit binary-weighted current-steering DAC above a fixed base current sets
-the tail current I_B1 of VDDDA1, and so gm1, while VDDDA2 gets 0.375 I_B1 plus
-a part steered by an amplitude loop. The angular frequency is gm1 / C1, which
-puts gm1 near 80 uS at the trimmed code. The amplitude loop in the bias block
-holds the envelope of x, which is the sum of VO1 and VO2 about vref, to a
-reference taken from a resistor divider on VDD. All currents come from a
-cascoded mirror on the IREF pin.
+    omega0^2 = gm1 / (R C1 C2),
+
+and the amplitude ratio VO1/VO2 is k = omega0 R C2, which the trim does not
+hold.
+
+C1 and C2 are two identical capacitor banks of cap_mim_m3_1. Each has a fixed
+part of 5.26 pF, coarse units of 0.80 pF on CB0 and 1.60 pF on CB1, and a copy
+of that set (6.18 pF fixed and the same units) that RNG adds for the 1.00 MHz
+range. Every switched capacitor has its bottom plate on an nfet to VSS, and
+every switch is on while EN is low. A coarse step moves the frequency by 9.5%
+to 12.8%, and the four settings span about 1.36 times, which takes the spread
+of gm1/C over process, supply and temperature.
+
+A 6-bit binary-weighted current-steering DAC above a base of 27 units sets the
+tail current I_B1 of VDDDA1, and so gm1, for the fine trim (I(63)/I(0) about
+3.3, f(63)/f(0) about 1.4 at one setting). VDDDA2 gets 0.375 I_B1 plus a part
+steered by an amplitude loop. The loop in the bias block holds OTA2's input
+swing, x - ap = 2 (VO2 - vref), to a reference taken from a resistor divider on
+VDD, with a full-wave averaging detector whose set point does not follow the
+frequency. All currents come from a cascoded mirror on the IREF pin.
 
 In test mode a comparator squares VO1 against vref and a divide-by-16 counter
 brings the frequency out on FOUT for the tester. The comparator's input stays
@@ -36,8 +48,9 @@ common centroid with dummies.
 Pins
 ----
 
-Every digital input is a CMOS input in the VDD domain. D5 is the MSB of the
-trim code.
+Every digital input is a CMOS input in the VDD domain. The testbenches set
+the trim (CB1, CB0 and D5 to D0) and RNG before EN rises. The tester changes
+them with EN high and waits for the loop to settle (15 us) before it measures.
 
 .. list-table::
    :header-rows: 1
@@ -71,7 +84,16 @@ trim code.
    * - D0 to D5
      - input
      - digital, VDD
-     - trim code, static, D5 the MSB
+     - fine trim code, static, D5 the MSB. The frequency rises with the code.
+   * - CB0, CB1
+     - input
+     - digital, VDD
+     - coarse trim setting, static, CB1 the MSB. Each step adds capacitance
+       and lowers the frequency by about 11%.
+   * - RNG
+     - input
+     - digital, VDD
+     - range, static. Low for 2.00 MHz, high for 1.00 MHz.
    * - VO1
      - output
      - analog, VDD
@@ -151,34 +173,45 @@ trim code before EN rises.
 Trim procedure
 --------------
 
-Each die is trimmed once on the tester, and the code that it keeps is held on
-D0 to D5 by the surrounding chip.
+Each die is trimmed once in each range on the tester. The surrounding chip
+holds two trims (CB1, CB0 and D5 to D0 for each range) and applies the one
+that RNG selects. One trim cannot serve both ranges, because the MIM moves with
+process while the load on x and z1 that does not switch does not, so the ratio
+of the ranges at one trim lies between about 0.503 and 0.511 rather than at
+0.500.
 
-1. Apply VDD and IREF, set TM high and the code to 0, and raise EN.
-2. Measure the period of FOUT on the tester's digital channel. FOUT is VO1
-   divided by 16, so the 2.00 MHz target is a period of 8.00 us, and the
-   specification's 1.97 to 2.03 MHz is 8.12 to 7.88 us.
-3. Search the six bits from D5 down to D0. For each bit, set it, wait until
-   the loop has settled and measure FOUT. Keep the bit where the frequency is
-   at most 2.00 MHz (the period at least 8.00 us) and clear it otherwise. The
-   frequency rises with the code.
-4. Measure the codes around the pick and keep the one whose frequency is
-   nearest to 2.00 MHz.
-5. Hold that code on D0 to D5 and set TM low for normal operation.
+For each range (RNG low for 2.00 MHz, RNG high for 1.00 MHz):
+
+1. Apply VDD and IREF, set TM high and raise EN.
+2. Coarse step. At each of the four settings CB = 0 to 3, measure FOUT at
+   codes 0 and 63, and keep the setting whose geometric mean of the two
+   frequencies, sqrt(f(0) f(63)), lies nearest the range's frequency.
+3. Fine search. At that setting, search the six bits from D5 down to D0. For
+   each bit, set it, wait until the loop has settled and measure FOUT. Keep
+   the bit where the frequency is at most the range's frequency and clear it
+   otherwise. The frequency rises with the code.
+4. Measure the codes next to the pick and keep the one whose frequency is
+   nearest to the range's frequency.
+5. Store the setting and the code for the range. Set TM low for normal
+   operation.
+
+FOUT is VO1 divided by 16, so the 2.00 MHz target is a period of 8.00 us and
+the specification's 1.97 to 2.03 MHz is 8.12 to 7.88 us. In the 1.00 MHz range
+the target is 16.0 us. A range takes 8 measurements for the coarse step, 6 for
+the search and 2 for the neighbours, 16 in all, or 32 for both ranges.
 
 The specification's frequency rows are taken with TM low. The testmode bench
-holds 16 x FOUT to VO1 within 0.25% (-0.001% at tt, 0.013% at slow and
--0.007% at fast in the CI run of commit a641b4f, on the schematic).
+holds 16 x FOUT to VO1 within 0.25% in the 2.00 MHz range (FIGURE_TESTMODE).
+In the 1.00 MHz range the same check, run outside CI, reads FIGURE_TM1M.
 
 The trim bench (`make trim CORNER=...`) makes the same procedure in
-simulation. Its six search steps run on the Verilog-A model with the card of
-that corner. The transistors then run at the model's pick, where their ratio to
+simulation for both ranges after one characterisation of the blocks. The
+coarse step and the search run on the Verilog-A model with the card of that
+corner. The transistors then run at the model's pick, where their ratio to
 the model gives the model's error, and at every code whose model frequency,
-corrected by that error, lies within the error plus half a code step of
-2.00 MHz. The bench keeps the nearest measured code. The candidates run with TM low, which the testmode row
-allows. In the CI run of a641b4f it kept code 15 at tt (1.986 MHz), 29 at slow
-(1.996 MHz) and 7 at fast (2.014 MHz), with 2, 5 and 4 transistor runs (the
-last two include the same trim at 27 C, for the drift figure).
+corrected by that error, lies within 0.25% plus half a model step of the
+target. The bench keeps the nearest measured code. The candidates run with TM
+low, which the testmode row allows.
 
 Characteristics
 ---------------

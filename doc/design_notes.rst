@@ -901,3 +901,196 @@ took 997 s: the rows of signoff/siaquad.toml 757 s, its four faults 214 s, and
 the build, the Tcl tests and signoff/dac_array.toml the other 26 s. The model and trim benches each
 characterise the blocks first (about two minutes a corner, and the trim does it
 at 27 C as well, side by side).
+
+The capacitor bank and the 1.00 MHz range
+=========================================
+
+The entries below come from the work that added the capacitor bank, the fine
+DAC, the new amplitude loop and the 1.00 MHz range. Figures are from single
+runs of the named bench on the schematic with the extracted DAC array, at the
+commit named.
+
+Fine DAC base against the outer crossings
+-----------------------------------------
+
+The bank takes the spread of gm1/C in steps of about 11%, and the DAC only
+has to bridge one step with margin. The first fine DAC had 29 base units
+(I(63)/I(0) about 3.2). At ff, -20 C with res and cap low, the coarse rule
+keeps the highest setting (CB = 3), and code 0 gave 1.821 MHz there against
+1.80 (ends bench, `make crossings` on the base-29 tree). Cutting the base to 27
+units moved code 0 there to 1.780 MHz while code 63 at ss, 85 C with res and
+cap high, at the lowest setting, stayed at 2.254 MHz (ends bench at both
+crossings, a638fad). The array generator and the DAC's cascode count follow the
+base, and the DAC array still signs off.
+
+Coarse step at slow
+-------------------
+
+With coarse units of 20 um a side (0.82 pF), the first step of the bank read
+13.20% at slow against the plan's 13% (bank bench in the CI run of a638fad).
+The load that does not switch (pins, gates, wire and the OTAs' lag, about
+0.9 pF on each node) stays put while MIM moves with the corner, so the steps
+are largest at slow. Units of 19.7 um a side (0.80 pF) give 10.0% to 12.8% at
+slow and 9.5% to 12.1% at fast, with a span of 1.356 at fast against 1.35
+(bank bench, bec494f). The copy's units shrank with them, so the ratio of the
+ranges is unchanged.
+
+Bank bench readings
+-------------------
+
+The bank bench reads each node's capacitance from its short-circuit
+admittance with the loop held at its DC point. Three things were met while it
+was built:
+
+* the admittance carries the OTAs' lag, so OTA2 at full gain adds about 1.6 pF
+  to x and OTA1 takes about 0.7 pF off z1, and the steps read about 0.4 points
+  under the oscillator's;
+* the DC point of the whole circuit took twice as long with gmin stepping as
+  with source stepping, and each of the sixteen AC runs redoes it, so the bench
+  sets gminsteps=0 (about 20 s a corner);
+* `ac lin 2` from 1 to 2 MHz did not give both frequencies, so the bench asks for
+  three points and reads the first and the last.
+
+In the CI run of a638fad the switch phase read 23.9 mrad at fast against 2,
+after the new amplitude loop was merged. The bench took the real part that
+switching RNG adds to x, and RNG also doubles the detector's return resistors
+on x. The row now reads the switches' real part on one bank alone, its top on
+an AC source (1.27 mrad at fast, 1.41 mrad at slow, bec494f). The detector's
+own load on x is the same fraction of its admittance in both ranges, because
+its resistors double with C.
+
+Bottom plates with the switches off
+-----------------------------------
+
+An off unit's bottom plate is held only by its switch's junction. When EN falls
+and the clamps take the top plate from about 0.6 V to VSS, the bottom plate
+follows it down to about -0.5 V, and in the EN-low operating point it has no
+defined level. Every switch is therefore on while EN is low, and the gate
+logic is NOR2 and AOI21 gates with not-EN as an input. The bottom plates stay
+at or above -0.217 V in the osc and trim benches from EN.
+
+Amplitude loop on OTA2's input
+------------------------------
+
+The old loop held the envelope of x with a peak detector, whose set point
+drooped with the period (about 119 mV + 42.6 mV MHz/f at tt), so x would have
+settled about 15% higher at 1.00 MHz and THD of Vo2 would have followed k. The
+new loop couples x and ap through MIM and high-resistance returns onto a
+degenerated nfet pair and averages the full-wave difference, which is OTA2's
+input 2 (Vo2 - vref). These failures were met while it was built:
+
+* a low resistance in the ripple filter made the followers slew on the falling
+  half of each peak, and the averaged level drooped like a peak detector, so
+  the filter resistor is high;
+* with only the tail of the first-crossing comparator cut while disarmed, its
+  output pull-down drew 7.5 uA through the mirror and the pair ran backwards,
+  so the mirror's supply is cut as well;
+* in the 1.00 MHz range the loop overshot by 15 to 22% at fast, and the
+  detector's ripple at the lower frequency took THD of Vo2 to 5.7% at slow,
+  code 0, so RNG doubles the integrator and filter capacitors and raises the
+  error transconductor's gm by shorting a third of its degeneration;
+* without a floor under the steered current, the loop overshot below the
+  oscillation condition at code 0 and the oscillator stopped for about 8 us,
+  so a fixed 2 uA stays on OTA2;
+* a fixed 3 us hold let the envelope overshoot to about 2.5 times its settled
+  value. The hold now ends at the first crossing of the reference after a
+  1.6 to 2 us blanking time, with the integrator preset to the edge of full
+  gain.
+
+The settling time (envelope of both outputs within 10% of its settled value)
+is 6.7 us at tt in the 2.00 MHz range and 9.1 us in the 1.00 MHz range (trim
+bench, 94560d6).
+
+Memory of the model's set-point deck
+------------------------------------
+
+The model takes the amplitude loop's set point from a deck with seven copies of
+the detector, one at each amplitude. The first version copied the whole rest
+of the top level seven times. ngspice keeps the kit's model parameters for each
+transistor instance, so the deck took 2.4 GB, and with three corners side by
+side the machine killed runs ("child killed: kill signal"). Each copy is now
+the bias block alone with the detector's divider, 180 to 530 MB a deck.
+
+Runs out of memory in CI
+------------------------
+
+The CI run of a638fad failed after 1409 s. The ends bench at slow lost a run
+to the kernel's OOM killer and the trim bench at fast exited with an error,
+while the trim at three corners, the model bench and the ends bench ran side by
+side. A trim at one corner alone peaks at 19 ngspice processes and about 7 GB
+(trim bench at fast, measured with ps every 2 s), and its largest deck holds
+0.8 GB. The benches now share one pool of tokens in build/slots, one a core,
+and a run starts only with a token. The first version read the core count with
+nproc, which follows OMP_NUM_THREADS, and signoff sets that to 1 for ngspice,
+so every bench ran one process at a time. The count is now read with
+OMP_NUM_THREADS unset.
+
+The model's load on ap
+----------------------
+
+With the detector's coupling on ap added to DDA1's fit, the model fell to
+-1.95% at tt and -2.18% at slow (model bench). The rest of the top level,
+which the model measures for the loads on x, z1 and ap, still held the 0.2 pF
+MIM and the wire on ap, and the all-pass deck adds the same loads to DDA1, so
+they were counted twice. The rest now leaves out the loads on ap, and its
+admittance at ap is the detector's coupling alone. The model bench then read
+-0.57% at tt, -0.51% at slow and -0.44% at fast (worst of codes 0, 32 and 63
+at the kept setting, 94560d6), where fast had been +2.07% before the bank.
+
+Other model fixes
+-----------------
+
+* The OTA laws are cubics in ln(I). EN low takes the currents to zero, where
+  the cubic ran away, so the laws are held to the currents they were fitted at
+  (2 to 48 uA).
+* The coarse rule's model runs at the outer settings go down to 0.87 MHz at
+  slow, code 0, so they run for three counting windows to count at least two
+  whole cycles.
+* The model bench counted the model's cycles over a longer window than the
+  transistors', so the two now share one window.
+* Two procedures chose the coarse setting, one in the model package and one in
+  the ends bench, with different distance measures. There is now one rule
+  (the log distance of sqrt(f(0) f(63)) from the target), and every bench uses it.
+
+Trim with the bank
+------------------
+
+The trim applies the coarse rule on the model, makes the 6-bit search on the
+model within that setting, and runs the transistors at the candidates. The
+first candidate bound (the model's error plus half the largest step) took up to
+six candidates. The bound is now 0.25% of the target plus half a model step,
+after the model's frequencies are corrected by its error at its pick. With the
+model closed, one or two codes a range are left (trim bench at tt and slow on
+94560d6, and at fast on the tree before it). The kept records are kept.txt and kept_1m.txt in the trim's
+run folder, for the datasheet's plots.
+
+DAC fault with the bank
+-----------------------
+
+The planted DAC fault (MSB steering pair swapped) was caught by the range rows
+of the ends bench. With the bank, those rows need ten transistor runs a corner,
+so the fault now names the DAC's monotonic row, which a DC run of the DAC
+bench catches.
+
+Spurs between harmonics in the datasheet's spectrum
+---------------------------------------------------
+
+The datasheet's spectrum showed components at -97 to -120 dBc near 1.3, 3.3,
+5.3 and 9.3 MHz. They came from the plot script, which resampled ngspice's
+uneven time steps by linear interpolation before the FFT. The steps follow the
+waveform's curvature, so the interpolation error repeats with the signal and
+mixes with the step pattern. Cubic interpolation removes them, and a
+transistor record at tt resampled that way shows no component between the
+harmonics.
+
+Vo1 dip after EN
+----------------
+
+Right after EN rises, Vo1 goes to about -0.16 V at tt and -0.19 V at fast for
+about 0.7 us. No junction conducts at that level, and the dip is capacitive.
+While EN is low the DDA tails and wells float high, and each pair's gate on
+z1 sees about 0.36 pF to them. When the DDA bias arrives the tails fall by
+about 1.5 V and pull 1.1 to 1.3 pC out of z1 through the pairs of DDA1 and
+DDA2. z1 recovers when I_B1 arrives, about 0.9 us after EN (the DAC's output
+reaches 90% at 0.92 to 1.04 us, limited by its bias feed). The dip halves in the
+1.00 MHz range, where z1 carries twice the capacitance.

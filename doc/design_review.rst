@@ -154,3 +154,118 @@ it. None of them eased a limit.
      - Pin directions come from the kit's cell stubs, and an open input stops
        the build.
      - tests/divider_spice.test
+
+Review of the capacitor bank plan
+---------------------------------
+
+Before the capacitor bank was designed, the model and datasheet version was run
+from a clean clone and its waveforms, cells, model and datasheet were read. The
+plan's section on the bank and the 1.00 MHz range was then read against those
+runs, with its cases worked by hand. The first rows come from the runs, the
+rest from the reading of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - At fast, code 63, the model gave 3.080 MHz where the transistors gave
+       3.018 (+2.07%).
+     - serious
+     - The bank entered the model at every setting and range. The remaining
+       error came from the loads on ap, which DDA1's fit and the rest of the
+       top level both carried. Counted once, the model lies within 0.6% at
+       tt, slow and fast.
+     - row model_agreement (model bench)
+   * - The envelope overshot to about 2.5 times its settled value during a
+       fixed 3 us hold and settled to 10% only after about 9 us, while the
+       start-up row read under 2 us.
+     - serious at 1.00 MHz
+     - The hold ends at the envelope's first crossing of the reference, the
+       integrator is preset to the edge of full gain, and the loop's gain is
+       raised in the 1.00 MHz range. Settling is measured in both ranges.
+     - rows settling and settling_1m (trim bench)
+   * - Right after EN, Vo1 went to -0.15 V at tt and -0.17 V at fast for
+       about 0.7 us, with no junction conducting.
+     - minor
+     - Explained, not changed. The DDA tails fall about 1.5 V when their bias
+       arrives and pull charge out of z1 through the pairs' gate capacitance,
+       until I_B1 arrives.
+     - design notes (Vo1 dip after EN)
+   * - The datasheet gave the angular frequency as gm1/C1, which holds only at
+       k = 1.
+     - minor
+     - The datasheet gives the square of the angular frequency as
+       gm1/(R C1 C2).
+     - datasheet
+   * - The datasheet's spectrum was the model's and showed components between
+       the harmonics at -97 to -120 dBc.
+     - minor
+     - They came from linear interpolation of ngspice's uneven time steps in
+       the plot script. The script interpolates with cubics, and the spectrum
+       is taken from a transistor record of the trim bench.
+     - tests/plots.test and the datasheet's spectrum
+   * - Drift from a 27 C trim was +3.33% at slow (-20 C) and -2.88% at fast
+       (85 C), which a receiver sees as IF error.
+     - minor
+     - Reported, not changed. The datasheet states the drift and how a
+       receiver can retrim or track it.
+     - trim bench figure drift_pct; datasheet
+   * - One gm DAC covered a 1.55 times spread at one code, so its steps reached
+       2.45 to 3.2% where the fast corners trim and code 63 missed at two hot
+       crossings with res and cap high.
+     - serious
+     - A coarse bank on C1 and C2 (CB[1:0]) and a fine DAC of 27 base units.
+     - rows frequency_code0, frequency_code63, trim_step, bank_span,
+       bank_coarse_step_max; crossing table
+   * - The middle of the fine range read as code 32 leaves code 63 near
+       2.17 MHz at slow, halfway between settings.
+     - serious
+     - The rule keeps the setting whose sqrt(f(0) f(63)) lies nearest the
+       range's frequency, and the ends, model and trim benches each apply it.
+     - rows frequency_code0 and frequency_code63 (ends bench)
+   * - The peak detector's set point followed the period, so x would have
+       settled about 15% higher at 1.00 MHz, and THD of Vo2 followed k.
+     - serious
+     - The loop holds OTA2's input swing with a full-wave averaging detector,
+       whose set point does not follow the frequency.
+     - rows thd_vo2 and thd_vo2_1m (trim bench); crossing table
+   * - MIM moves about 11% at slow and fast while the load on x and z1 does
+       not, so one trim cannot serve both ranges.
+     - serious
+     - Each range is trimmed on its own and the surrounding chip keeps a
+       trim for each. The ratio of the ranges at one trim is printed.
+     - row frequency_trimmed_1m; trim bench figure range_ratio
+   * - Settling doubles at 1.00 MHz, while the start-up row is met whatever
+       the loop does.
+     - serious
+     - As for the overshoot above. Settling is a locked row in both ranges.
+     - rows settling and settling_1m
+   * - The 1.00 MHz trim, the second trim at slow and fast, the 1.00 MHz
+       amplitude loop and the range settings add about 1000 s of CPU.
+     - serious
+     - Both ranges are trimmed in one bench after one characterisation,
+       with candidates side by side. The 1.00 MHz kick is a fourth run of
+       the agc bench, which steps the reference in each of its runs. Every
+       bench shares one pool of tokens, one a core, which also keeps CI
+       within the machine's memory.
+     - CI wall time in the closing note of the bank work
+   * - With about 1 pF of fixed load, C_U = 0.13 C_F gives steps of only 10.9,
+       9.9 and 9.0%.
+     - minor
+     - C_U was sized against each node's whole capacitance (0.80 pF, 19.7 um
+       a side), and the two crossings at the ends of the spread ran first.
+     - rows bank_span and bank_coarse_step_max; crossing table
+   * - An off unit's bottom plate is pulled to about -0.5 V when EN falls and
+       has no level in the EN-low operating point.
+     - minor
+     - Every bank switch is on while EN is low.
+     - osc and trim benches from EN
+   * - Six rows named no bank setting or range.
+     - minor
+     - The lock names them (code 32, CB = 1, 2.00 MHz range, and
+       model_agreement at the kept setting), and the benches follow it.
+     - the lock and the benches' parameters

@@ -1,18 +1,21 @@
 # Siaquad
 
-Siaquad is a trimmable 2.00 MHz quadrature oscillator IP on SKY130, the I/Q
-reference of a low-IF receiver. The loop is the VDDDA oscillator of "VDDDA –
-New 'Voltage Differencing' Device for Analog Signal Processing" (Herencsar,
-Sotner, Metin, Koton, Vrba), section 2: a first-order all-pass filter on VDDDA1
-with C1, cascaded with a lossy integrator on VDDDA2 with R and C2. A 6-bit
-current-steering DAC trims gm1 on the production tester, an amplitude loop in
-the bias block holds the output level, and in test mode a comparator and a
+Siaquad is a trimmable quadrature oscillator IP on SKY130 with a 2.00 MHz and a
+1.00 MHz range, the I/Q reference of a low-IF receiver. The loop is the VDDDA
+oscillator of "VDDDA – New 'Voltage Differencing' Device for Analog Signal
+Processing" (Herencsar, Sotner, Metin, Koton, Vrba), section 2: a first-order
+all-pass filter on VDDDA1 with C1, cascaded with a lossy integrator on VDDDA2
+with R and C2. It runs at omega0^2 = gm1/(R C1 C2). C1 and C2 are switched
+capacitor banks: CB[1:0] picks one of four coarse settings about 11% apart,
+and RNG adds a matched copy for the 1.00 MHz range. A 6-bit current-steering
+DAC trims gm1 finely on the production tester, an amplitude loop in the bias
+block holds OTA2's input swing, and in test mode a comparator and a
 divide-by-16 counter bring the frequency out on FOUT. Every block is
-transistors on the PDK's devices, and a Verilog-A model whose every coefficient
-is measured on the blocks serves the code sweeps, long spectra and the
-production trim. The DAC unit array is drawn in Magic from
-the PDK's device generators, and its extracted netlist (capacitance only)
-stands in for its schematic in every oscillator bench.
+transistors on the PDK's devices, and a Verilog-A model whose every
+coefficient is measured on the blocks serves the code sweeps and the
+production trim. The DAC unit array is drawn in Magic from the PDK's device
+generators, and its extracted netlist (capacitance only) stands in for its
+schematic in every oscillator bench.
 
 ```
         D[5:0] --> DAC --> I_B1 -------------+    0.375 I_B1 + amplitude loop
@@ -21,7 +24,8 @@ stands in for its schematic in every oscillator bench.
   ^          C1 on z1, ap = 2 z1 - x         |        z = x, R and C2 on x
   +------------------------------------------|--------------+
                                              +--> comparator --> divide by 16 --> FOUT   (TM only)
-  IREF --> bias mirror (every tail, DAC reference, comparator, amplitude loop on x)
+  CB[1:0], RNG --> C1 and C2 banks (fixed part, units on CB0 and CB1, copy on RNG)
+  IREF --> bias mirror (every tail, DAC reference, comparator, amplitude loop on x - ap)
 ```
 
 We take VO1 = z1 and VO2 = x - z1 + vref instead of the paper's all-pass
@@ -124,19 +128,25 @@ the datasheet's plots. The last line that `signoff run` prints is the verdict,
 and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every miss is on
 the pending list in signoff/pending.
 
+The benches that start ngspice themselves (trim, model, ends and the model
+targets below) share one pool of run tokens in build/slots, one a core, so
+that the three corners running side by side stay within the machine's memory.
+`MODEL_JOBS=N` sets another count (0 for no limit).
+
 Other targets, each outside CI:
 
 | Target | What it does |
 |---|---|
-| `make trim CORNER=slow` | the production trim at one corner: the model's search, then the transistors within its bound |
+| `make trim CORNER=slow` | the production trim at one corner in both ranges: the coarse rule and the search on the model, then the transistors within its bound |
 | `make model-bench CORNER=fast` | the model against the transistors at codes 0, 32 and 63 |
 | `make model-sweep` | the model over all 64 codes at tt, slow and fast, into build/model/sweep_*.txt, with each corner's model card |
 | `make model-spectrum CORNER=tt` | 240 cycles of the model at its own trimmed code, for the spectrum |
 | `make model-range CORNER=tt` | the model's codes 0 and 63 against the range rows; fails outside them |
+| `make model-compare CORNER=tt` | the model against transistor runs at other codes, the outer bank settings and the 1.00 MHz range, into build/model/compare_CORNER.txt |
 | `make phase-noise CORNER=tt` | the phase-noise estimate of the opened loop |
 | `make logic`, `make flow` | the divider's Icarus benches, and its OpenROAD flow with the slack at slow and fast |
 | `make layout`, `make layout-png` | the DAC unit array in Magic, and its picture |
-| `make crossings JOBS=8` | the block benches at the crossings of the specification's ranges, into build/crossings.rst |
+| `make crossings JOBS=4` | the block benches at the crossings of the specification's ranges, into build/crossings.rst |
 | `make plots` | the datasheet's plots from recorded runs (the osc and dac benches, the model's sweep and spectrum) |
 
 ## Layout of the repository
@@ -166,6 +176,8 @@ Other targets, each outside CI:
 | IREF | input | 10 uA bench current into the pin |
 | EN | input | oscillator enable. Low turns every current off and holds x and z1 at VSS |
 | TM | input | test mode: comparator and divider on |
-| D[5:0] | input | trim code, static |
+| D[5:0] | input | fine trim code, D5 the MSB; the frequency rises with the code |
+| CB[1:0] | input | coarse trim setting; each step adds capacitance and lowers the frequency by about 11% |
+| RNG | input | range: low 2.00 MHz, high 1.00 MHz |
 | VO1, VO2 | output | quadrature outputs, capacitive load of 0.2 pF each |
 | FOUT | output | VO1 frequency / 16 in test mode, low otherwise, 5 pF load |
