@@ -11,7 +11,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
 .PHONY: all build divider dac-array layout layout-png model test signoff check osc bench crossings clean \
-	logic flow phase-noise trim model-bench model-sweep model-spectrum model-range model-compare plots plot-waveforms plot-spectrum plot-frequency plot-dnl
+	logic flow phase-noise trim model-bench model-sweep model-spectrum model-range model-compare plots plot-waveforms plot-spectrum plot-settling plot-frequency plot-dnl
 
 all: build
 
@@ -100,14 +100,16 @@ trim: build
 model-bench: build
 	signoff sim signoff/siaquad.toml model --corner $(CORNER)
 
-# the model over all 64 codes at the CI corners, and a long record for the spectrum,
-# into build/model (outside CI)
+# the model over all 64 codes at every bank setting in both ranges at the CI corners,
+# and a long record for the spectrum, into build/model (outside CI); MODEL_JOBS caps
+# the ngspice runs
 MODEL_RUNS := build/model/model_runs.toml
+MODEL_JOBS ?= 2
 $(MODEL_RUNS): signoff/siaquad.toml scripts/model_config.tcl
 	tclsh scripts/model_config.tcl
 
 model-sweep: build $(MODEL_RUNS)
-	for corner in tt slow fast; do signoff sim $(MODEL_RUNS) sweep --corner $$corner || exit 1; done
+	for corner in tt slow fast; do MODEL_JOBS=$(MODEL_JOBS) signoff sim $(MODEL_RUNS) sweep --corner $$corner || exit 1; done
 
 model-spectrum: build $(MODEL_RUNS)
 	signoff sim $(MODEL_RUNS) spectrum --corner $(CORNER)
@@ -117,8 +119,7 @@ model-range: build $(MODEL_RUNS)
 	signoff sim $(MODEL_RUNS) range --corner $(CORNER)
 
 # the model against transistor runs at other codes, the outer bank settings and the
-# 1.00 MHz range, into build/model/compare_CORNER.txt; MODEL_JOBS caps the ngspice runs
-MODEL_JOBS ?= 2
+# 1.00 MHz range, into build/model/compare_CORNER.txt
 model-compare: build $(MODEL_RUNS)
 	MODEL_JOBS=$(MODEL_JOBS) signoff sim $(MODEL_RUNS) compare --corner $(CORNER)
 
@@ -127,26 +128,38 @@ PLOTS := tclsh doc/plots/plots.tcl
 PLOTS_DIR ?= doc
 OSC_RECORD ?= build/signoff/siaquad.sim.osc/spec/osc/tt/osc.txt
 OSC_LABEL ?= osc bench at tt, code 32, schematic with extracted DAC array
-SPECTRUM_RECORD ?= build/model/spectrum_tt.txt
-SPECTRUM_LABEL ?= model at tt, trimmed code
-SWEEP_TT ?= build/model/sweep_tt.txt
-SWEEP_SLOW ?= build/model/sweep_slow.txt
-SWEEP_FAST ?= build/model/sweep_fast.txt
-SWEEP_LABEL ?= model code sweep at tt, slow and fast
+TRIM_DIR ?= build/signoff/siaquad/spec/trim/tt
+TRIM_RECORDS ?= $(TRIM_DIR)/kept.txt $(TRIM_DIR)/kept_1m.txt
+TRIM_LABEL ?= trim bench at tt, kept code in each range, schematic with extracted DAC array
+SPECTRUM_RECORD ?= $(TRIM_RECORDS)
+SPECTRUM_START ?= 20e-6 30e-6
+SPECTRUM_CYCLES ?= 16
+SPECTRUM_LABEL ?= $(TRIM_LABEL)
+SETTLING_RECORD ?= $(TRIM_RECORDS)
+SETTLING_FROM ?= 20e-6 30e-6
+SETTLING_LABEL ?= $(TRIM_LABEL)
+SWEEP_DIR ?= build/model
+SWEEP_LABEL ?= model code sweep at every bank setting, tt, slow and fast
 DAC_TABLES ?= $(wildcard build/signoff/dac_array.sim.dac/spec/dac/tt*/dac_i1.txt)
 DAC_LABEL ?= dac bench at tt, mismatch samples, extracted DAC array
 
-plots: plot-waveforms plot-spectrum plot-frequency plot-dnl
+plots: plot-waveforms plot-spectrum plot-settling plot-frequency plot-dnl
 
 plot-waveforms:
 	$(PLOTS) waveforms -input $(OSC_RECORD) -label "$(OSC_LABEL)" -output $(PLOTS_DIR)/waveforms.png
 
+# The trim bench's kept records after settling, one panel a range. A record of
+# `signoff sim` is named with TRIM_DIR=build/signoff/siaquad.sim.trim/spec/trim/tt.
 plot-spectrum:
-	$(PLOTS) spectrum -input $(SPECTRUM_RECORD) -label "$(SPECTRUM_LABEL)" -output $(PLOTS_DIR)/spectrum.png
+	$(PLOTS) spectrum -input "$(SPECTRUM_RECORD)" -start "$(SPECTRUM_START)" -cycles $(SPECTRUM_CYCLES) \
+		-label "$(SPECTRUM_LABEL)" -output $(PLOTS_DIR)/spectrum.png
+
+plot-settling:
+	$(PLOTS) settling -input "$(SETTLING_RECORD)" -settled "$(SETTLING_FROM)" \
+		-label "$(SETTLING_LABEL)" -output $(PLOTS_DIR)/settling.png
 
 plot-frequency:
-	$(PLOTS) frequency -tt $(SWEEP_TT) -slow $(SWEEP_SLOW) -fast $(SWEEP_FAST) \
-		-label "$(SWEEP_LABEL)" -output $(PLOTS_DIR)/frequency_code.png
+	$(PLOTS) frequency -input $(SWEEP_DIR) -label "$(SWEEP_LABEL)" -output $(PLOTS_DIR)/frequency_code.png
 
 plot-dnl:
 	$(PLOTS) dnl -input "$(DAC_TABLES)" -label "$(DAC_LABEL)" -output $(PLOTS_DIR)/dac_dnl.png

@@ -1,6 +1,7 @@
-# Model runs outside CI: every code (sweep), a long record at the model's trim (spectrum),
-# the model's ends against the range rows (range), or the model against transistor
-# runs at other codes, settings and in the 1.00 MHz range (compare)
+# Model runs outside CI: every code at every bank setting in both ranges (sweep), a
+# long record at the model's trim (spectrum), the model's ends against the range rows
+# (range), or the model against transistor runs at other codes, settings and in the
+# 1.00 MHz range (compare)
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. scripts]
 package require model
 
@@ -14,8 +15,12 @@ set start 15e-6
 set stop 31e-6
 # eight model runs side by side
 set width 8
+# Sweep runs in each range: {first last time_step}, whole cycles counted from first.
+# The 1.00 MHz range runs twice as long at twice the step, so its lowest frequency
+# (0.59 MHz at slow, CB 3, code 0) still counts 18 cycles.
+set sweep_ranges [dict create 0 [list $start $stop 2n] 1 [list 30e-6 62e-6 4n]]
 
-proc run_codes {codes card stop {cb 1} {rng 0}} {
+proc run_codes {codes card stop {cb 1} {rng 0} {time_step 2n}} {
     global work vdd width
     set records {}
     while {[llength $codes] > 0} {
@@ -24,7 +29,7 @@ proc run_codes {codes card stop {cb 1} {rng 0}} {
         set channels {}
         foreach code $batch {
             dict set channels $code [model::model_run [file join $work model_cb${cb}_rng${rng}_code$code] \
-                $card $vdd $code $stop 0 2n $cb $rng]
+                $card $vdd $code $stop 0 $time_step $cb $rng]
         }
         dict for {code channel} $channels {
             dict set records $code [model::finish $channel wave.txt]
@@ -70,23 +75,44 @@ if {[catch {
 
     switch -- $mode {
         sweep {
-            set cb [lindex [coarse $card 0] 0]
+            # every setting in both ranges, a table each, then the kept 2.00 MHz
+            # setting's table again under the corner's own name with its figures
+            set kept [lindex [coarse $card 0] 0]
+            coarse $card 1
             set codes {}
             for {set code 0} {$code < 64} {incr code} {
                 lappend codes $code
             }
-            set records [run_codes $codes $card $stop $cb]
-            set path [file join $output sweep_$corner.txt]
-            set handle [open $path w]
-            puts $handle "code f_mhz amplitude_mv"
+            foreach rng {0 1} {
+                lassign [dict get $sweep_ranges $rng] first last time_step
+                foreach cb {0 1 2 3} {
+                    set frequencies {}
+                    set path [file join $output sweep_${corner}_rng${rng}_cb$cb.txt]
+                    set handle [open $path w]
+                    puts $handle "code f_mhz amplitude_mv"
+                    dict for {code data} [run_codes $codes $card $last $cb $rng $time_step] {
+                        set frequency [model::frequency $data $first]
+                        dict set frequencies $code $frequency
+                        puts $handle [format "%d %.6f %.3f" $code [expr {$frequency / 1e6}] \
+                            [expr {1e3 * [model::amplitude $data $first]}]]
+                    }
+                    close $handle
+                    foreach code {0 63} {
+                        puts [format "rng%d_cb%d_f_code%d_mhz = %.6g" $rng $cb $code \
+                            [expr {[dict get $frequencies $code] / 1e6}]]
+                    }
+                    if {$rng == 0 && $cb == $kept} {
+                        file copy -force $path [file join $output sweep_$corner.txt]
+                        set kept_frequencies $frequencies
+                    }
+                }
+            }
+
             set previous {}
             set largest 0.0
             set largest_at {}
             set monotonic 1
-            foreach code $codes {
-                set data [dict get $records $code]
-                set frequency [model::frequency $data $start]
-                puts $handle [format "%d %.6f %.3f" $code [expr {$frequency / 1e6}] [expr {1e3 * [model::amplitude $data $start]}]]
+            dict for {code frequency} $kept_frequencies {
                 if {$previous ne {}} {
                     set step [expr {$frequency / $previous - 1.0}]
                     if {$step <= 0} {
@@ -99,25 +125,17 @@ if {[catch {
                 }
                 set previous $frequency
             }
-            close $handle
             # the step next to the target bounds the trimmed error at half its size
-            set best {}
-            foreach code $codes {
-                set frequency [model::frequency [dict get $records $code] $start]
-                if {$best eq {} || abs($frequency - $target) < abs($best_f - $target)} {
-                    set best $code
-                    set best_f $frequency
-                }
-            }
+            set best [wave::nearest $target $kept_frequencies]
             set step_near 0.0
             foreach code [list $best [expr {$best + 1}]] {
                 if {$code > 0 && $code < 64} {
-                    set step [expr {[model::frequency [dict get $records $code] $start] / [model::frequency [dict get $records [expr {$code - 1}]] $start] - 1.0}]
+                    set step [expr {[dict get $kept_frequencies $code] / [dict get $kept_frequencies [expr {$code - 1}]] - 1.0}]
                     set step_near [expr {max($step_near, abs($step))}]
                 }
             }
-            puts [format "f_code0_mhz = %.6g" [expr {[model::frequency [dict get $records 0] $start] / 1e6}]]
-            puts [format "f_code63_mhz = %.6g" [expr {[model::frequency [dict get $records 63] $start] / 1e6}]]
+            puts [format "f_code0_mhz = %.6g" [expr {[dict get $kept_frequencies 0] / 1e6}]]
+            puts [format "f_code63_mhz = %.6g" [expr {[dict get $kept_frequencies 63] / 1e6}]]
             puts [format "largest_step_pct = %.4g" [expr {100.0 * $largest}]]
             puts "largest_step_at_code = $largest_at"
             puts "nearest_code = $best"

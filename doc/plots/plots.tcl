@@ -1,11 +1,22 @@
 # Datasheet plots from recorded runs: tclsh doc/plots/plots.tcl PLOT -option value ...
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. .. scripts]
 package require wave
+package require model
+source [file join [file dirname [file normalize [info script]]] .. .. benches post oscillator.tcl]
 
 namespace eval plots {
     variable here [file dirname [file normalize [info script]]]
     variable pi [expr {acos(-1)}]
     variable codes 64
+    variable corners {slow tt fast}
+    variable settings {0 1 2 3}
+    # Each range's target, trim window and bounds at codes 0 and 63. The 1.00 MHz
+    # range has no rows of its own at codes 0 and 63, so it is drawn with half of
+    # the 2.00 MHz ones.
+    variable ranges {
+        0 {title "2.00 MHz range (RNG low)" target 2.00 low 1.97 high 2.03 code0 1.80 code63 2.20}
+        1 {title "1.00 MHz range (RNG high)" target 1.00 low 0.985 high 1.015 code0 0.90 code63 1.10}
+    }
 }
 
 # Tables
@@ -322,53 +333,179 @@ proc plots::plot_waveforms {options} {
         label [dict get $options -label] f_mhz [format %.4f [expr {$frequency / 1e6}]]]
 }
 
+# One record or two (the 2.00 MHz and 1.00 MHz ranges), a panel each
 proc plots::plot_spectrum {options} {
-    lassign [read_record [dict get $options -input]] times vo1 vo2
-    set result [record_spectrum $times $vo1 $vo2 [dict get $options -cycles] [dict get $options -start]]
-    set bin_mhz [expr {[dict get $result bin_hz] / 1e6}]
-    set cycles [dict get $result cycles]
-    lassign [dict get $result levels] level1 level2
+    set inputs [dict get $options -input]
+    set starts [per_record $options -start]
+    set variables [dict create label [dict get $options -label] panels [llength $inputs]]
+    set panel 0
+    foreach input $inputs start $starts {
+        incr panel
+        lassign [read_record $input] times vo1 vo2
+        set result [record_spectrum $times $vo1 $vo2 [dict get $options -cycles] $start]
+        set bin_mhz [expr {[dict get $result bin_hz] / 1e6}]
+        set cycles [dict get $result cycles]
+        lassign [dict get $result levels] level1 level2
 
-    # From half the fundamental, to keep the DC bin out, up to 10.5 f0. Bins are
-    # clipped at the floor, because the resampling and rounding noise far below it
-    # only hides the harmonics.
-    set floor -140.0
-    set rows {}
-    for {set k [expr {$cycles / 2}]} {$k <= 10.5 * $cycles} {incr k} {
-        lappend rows [format "%.6f %.3f %.3f" [expr {$k * $bin_mhz}] \
-            [expr {max([lindex $level1 $k], $floor)}] [expr {max([lindex $level2 $k], $floor)}]]
-    }
-    set data [file join [dict get $options -work] spectrum.dat]
-    write_data $data "f_mhz vo1_dbc vo2_dbc" $rows
+        # From half the fundamental, to keep the DC bin out, up to 10.5 f0. Bins are
+        # clipped at the floor, because the resampling and rounding noise far below it
+        # only hides the harmonics.
+        set floor -140.0
+        set rows {}
+        for {set k [expr {$cycles / 2}]} {$k <= 10.5 * $cycles} {incr k} {
+            lappend rows [format "%.6f %.3f %.3f" [expr {$k * $bin_mhz}] \
+                [expr {max([lindex $level1 $k], $floor)}] [expr {max([lindex $level2 $k], $floor)}]]
+        }
+        set data [file join [dict get $options -work] spectrum_$panel.dat]
+        write_data $data "f_mhz vo1_dbc vo2_dbc" $rows
 
-    lassign [harmonics $result] harmonics1 harmonics2
-    set rows {}
-    set h 2
-    foreach one $harmonics1 two $harmonics2 {
-        lappend rows [format "%.6f %.3f %.3f" [expr {$h * $cycles * $bin_mhz}] $one $two]
-        incr h
+        lassign [harmonics $result] harmonics1 harmonics2
+        set rows {}
+        set h 2
+        foreach one $harmonics1 two $harmonics2 {
+            lappend rows [format "%.6f %.3f %.3f" [expr {$h * $cycles * $bin_mhz}] $one $two]
+            incr h
+        }
+        set peaks [file join [dict get $options -work] harmonics_$panel.dat]
+        write_data $peaks "f_mhz vo1_dbc vo2_dbc" $rows
+        dict set variables data_$panel $data
+        dict set variables peaks_$panel $peaks
+        dict set variables f_mhz_$panel [format %.4f [expr {[dict get $result frequency] / 1e6}]]
+        dict set variables cycles_$panel $cycles
     }
-    set peaks [file join [dict get $options -work] harmonics.dat]
-    write_data $peaks "f_mhz vo1_dbc vo2_dbc" $rows
-    draw spectrum.gp [dict get $options -output] [dict create data $data peaks $peaks \
-        label [dict get $options -label] f_mhz [format %.4f [expr {[dict get $result frequency] / 1e6}]] \
-        cycles $cycles floor_dbc $floor]
+    dict set variables floor_dbc $floor
+    draw spectrum.gp [dict get $options -output] $variables
 }
 
-proc plots::plot_frequency {options} {
-    set tables {}
-    foreach corner {tt slow fast} {
-        set rows {}
-        foreach row [read_code_table [dict get $options -$corner] {code f_mhz amplitude_mv}] {
-            lappend rows [format "%d %.6f" [expr {round([lindex $row 0])}] [lindex $row 1]]
-        }
-        set data [file join [dict get $options -work] frequency_$corner.dat]
-        write_data $data "code f_mhz" $rows
-        dict set tables $corner $data
+# An option given once for every record, or once for them all
+proc plots::per_record {options key} {
+    set values [dict get $options $key]
+    set count [llength [dict get $options -input]]
+    if {[llength $values] == 1} {
+        return [lrepeat $count $values]
     }
-    draw frequency_code.gp [dict get $options -output] [dict create \
-        data_tt [dict get $tables tt] data_slow [dict get $tables slow] data_fast [dict get $tables fast] \
-        label [dict get $options -label] target 2.00 low 1.97 high 2.03]
+    if {[llength $values] != $count} {
+        error "plots: $key has [llength $values] values for $count records"
+    }
+    return $values
+}
+
+# Every bank setting's code sweep at tt, slow and fast in both ranges, from the
+# folder that the model's sweep writes. Returns a dict of range to columns (the
+# frequencies in MHz of CB 0 to 3 at each corner in turn) and kept (corner to the
+# setting that the coarse rule keeps).
+proc plots::read_sweeps {directory} {
+    variable corners
+    variable settings
+    variable ranges
+    set result {}
+    dict for {range limits} $ranges {
+        set columns {}
+        foreach corner $corners {
+            set pairs {}
+            foreach setting $settings {
+                set path [file join $directory sweep_${corner}_rng${range}_cb$setting.txt]
+                set frequencies [lmap row [read_code_table $path {code f_mhz amplitude_mv}] {lindex $row 1}]
+                lappend columns $frequencies
+                dict set pairs $setting [list [lindex $frequencies 0] [lindex $frequencies end]]
+            }
+            dict set result $range kept $corner [model::nearest_setting $pairs [dict get $limits target]]
+        }
+        dict set result $range columns $columns
+    }
+    return $result
+}
+
+# A panel for each range, the setting kept at each corner drawn heavy
+proc plots::plot_frequency {options} {
+    variable corners
+    variable settings
+    variable ranges
+    variable codes
+    set sweeps [read_sweeps [dict get $options -input]]
+    set variables [dict create label [dict get $options -label]]
+    dict for {range limits} $ranges {
+        set columns [dict get $sweeps $range columns]
+        set rows {}
+        for {set code 0} {$code < $codes} {incr code} {
+            lappend rows [join [concat $code [lmap column $columns {format %.6f [lindex $column $code]}]]]
+        }
+        set data [file join [dict get $options -work] frequency_rng$range.dat]
+        write_data $data "code then f_mhz of CB 0 to 3 at [join $corners {, }]" $rows
+
+        # the settings named at the right end of the tt curves
+        set ends {}
+        set tt [lsearch $corners tt]
+        foreach setting $settings {
+            set column [lindex $columns [expr {$tt * [llength $settings] + $setting}]]
+            lappend ends [format "%d %.6f \"CB %d\"" [expr {$codes - 1}] [lindex $column end] $setting]
+        }
+        set labels [file join [dict get $options -work] frequency_ends_rng$range.dat]
+        write_data $labels "code f_mhz setting, at tt" $ends
+
+        dict set variables data_$range $data
+        dict set variables ends_$range $labels
+        dict for {corner setting} [dict get $sweeps $range kept] {
+            dict set variables kept_${corner}_$range $setting
+        }
+        dict for {name value} $limits {
+            dict set variables ${name}_$range $value
+        }
+    }
+    draw frequency_code.gp [dict get $options -output] $variables
+}
+
+# Envelope of both outputs from EN, with the start-up and settling times exactly
+# as the trim bench takes them. Returns a dict: startup_us, settle_us, f_mhz,
+# stop_us, and for each output its settled swing (vo1_mv) and envelope as a flat
+# list of cycle end (us from EN) and swing (mV).
+proc plots::settling_figures {path enable settled} {
+    set result [settled_figures $path $settled]
+    set data [dict get $result data]
+    set times [wave::column $data time]
+    set figures [dict create startup_us [startup_us $result $enable] settle_us [settle_us $result $enable $settled] \
+        f_mhz [dict get $result f_mhz] stop_us [expr {([lindex $times end] - $enable) * 1e6}]]
+    foreach name {v(vo1) v(vo2)} output {vo1 vo2} {
+        set values [wave::column $data $name]
+        lassign [wave::window $times $values $settled [lindex $times end]] - window
+        set level [expr {[tcl::mathop::+ {*}$window] / double([llength $window])}]
+        dict set figures ${output}_mv [expr {1e3 * [lindex [wave::settling $times $values $level $enable $settled] 1]}]
+        set envelope {}
+        foreach {end swing} [wave::envelope $times $values $level] {
+            if {$end > $enable} {
+                lappend envelope [expr {($end - $enable) * 1e6}] [expr {1e3 * $swing}]
+            }
+        }
+        dict set figures ${output}_envelope $envelope
+    }
+    return $figures
+}
+
+# One record or two (the 2.00 MHz and 1.00 MHz ranges), a panel each
+proc plots::plot_settling {options} {
+    set inputs [dict get $options -input]
+    set settled_list [per_record $options -settled]
+    set enable [dict get $options -enable]
+    set variables [dict create label [dict get $options -label] panels [llength $inputs]]
+    set panel 0
+    foreach input $inputs settled $settled_list {
+        incr panel
+        set figures [settling_figures $input $enable $settled]
+        foreach output {vo1 vo2} {
+            set rows {}
+            foreach {time swing} [dict get $figures ${output}_envelope] {
+                lappend rows [format "%.4f %.3f" $time $swing]
+            }
+            set data [file join [dict get $options -work] settling_${panel}_$output.dat]
+            write_data $data "time_from_en_us swing_mv" $rows
+            dict set variables ${output}_$panel $data
+            dict set variables ${output}_mv_$panel [format %.3f [dict get $figures ${output}_mv]]
+        }
+        foreach name {startup_us settle_us f_mhz stop_us} {
+            dict set variables ${name}_$panel [format %.4f [dict get $figures $name]]
+        }
+    }
+    draw settling.gp [dict get $options -output] $variables
 }
 
 # One table a mismatch sample: every sample as points, with the least and the
@@ -402,27 +539,23 @@ proc plots::plot_dnl {options} {
 # Command line
 
 proc plots::main {arguments} {
-    set usage "usage: plots.tcl waveforms|spectrum|frequency|dnl -output FILE.png -label TEXT ?-input FILE (dnl: one or more)? ?-tt -slow -fast FILE? ?-cycles N? ?-start SECONDS (spectrum)? ?-work DIR?"
+    set usage "usage: plots.tcl waveforms|spectrum|settling|frequency|dnl -output FILE.png -label TEXT -input FILE ?FILE? (dnl: one or more; frequency: the folder of sweep tables) ?-cycles N? ?-start SECONDS (spectrum, one a record)? ?-settled SECONDS -enable SECONDS (settling)? ?-work DIR?"
     set plot [lindex $arguments 0]
-    set defaults [dict create -output {} -label {} -work build/plots]
+    set defaults [dict create -input {} -output {} -label {} -work build/plots]
     switch -- $plot {
         waveforms {
-            dict set defaults -input {}
             dict set defaults -cycles 4
         }
         spectrum {
-            dict set defaults -input {}
             dict set defaults -cycles 200
             dict set defaults -start 0
         }
-        frequency {
-            foreach corner {tt slow fast} {
-                dict set defaults -$corner {}
-            }
+        settling {
+            dict set defaults -settled 20e-6
+            dict set defaults -enable 1e-6
         }
-        dnl {
-            dict set defaults -input {}
-        }
+        frequency -
+        dnl {}
         default {
             error "plots: unknown plot '$plot'\n$usage"
         }
@@ -443,12 +576,24 @@ proc plots::main {arguments} {
             error "plots: $plot needs $key\n$usage"
         }
     }
+    if {$plot in {waveforms frequency} && [llength [dict get $options -input]] != 1} {
+        error "plots: $plot takes one -input"
+    }
+    if {$plot in {spectrum settling} && [llength [dict get $options -input]] > 2} {
+        error "plots: $plot takes one or two records, a panel each"
+    }
     if {[dict exists $options -cycles] && (![string is integer -strict [dict get $options -cycles]] \
             || [dict get $options -cycles] < 2)} {
         error "plots: -cycles must be a whole number of at least 2"
     }
-    if {[dict exists $options -start] && ![string is double -strict [dict get $options -start]]} {
-        error "plots: -start must be a time in seconds"
+    foreach key {-start -settled -enable} {
+        if {[dict exists $options $key]} {
+            foreach value [dict get $options $key] {
+                if {![string is double -strict $value]} {
+                    error "plots: $key must be a time in seconds, not '$value'"
+                }
+            }
+        }
     }
     plot_$plot $options
 }
