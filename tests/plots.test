@@ -98,9 +98,13 @@ test dnl-known {one step of 1.5 units among steps of 1} -body {
 # keeps CB 1 at slow (below the target), CB 1 at tt (above) and CB 3 at fast.
 set middles {slow {1.10 0.98 0.87 0.78} tt {1.15 1.03 0.92 0.82} fast {1.40 1.25 1.12 0.995}}
 
+# sweep folders, records and drawings go to a scratch folder, not the working directory
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] plots_test_[pid]]
+file mkdir $scratch
+
 proc sweep_folder {} {
-    global middles
-    set folder [file join [tcltest::temporaryDirectory] sweeps_[incr ::folders]]
+    global middles scratch
+    set folder [file join $scratch sweeps_[incr ::folders]]
     file mkdir $folder
     foreach range {0 1} target {2.0 1.0} {
         dict for {corner factors} $middles {
@@ -169,7 +173,7 @@ test sweeps-missing-table {a folder without the slow, CB 3 table of the 1.00 MHz
 # and settling with the last large cycle of Vo2 (5.625 us after EN).
 proc startup_record {} {
     set pi [expr {acos(-1)}]
-    set path [file join [tcltest::temporaryDirectory] startup_[incr ::records].txt]
+    set path [file join $::scratch startup_[incr ::records].txt]
     set handle [open $path w]
     puts $handle "time v(vo1) v(vo2)"
     set time 0.0
@@ -222,7 +226,7 @@ test settling-short {a record that ends before its settled window is refused} -s
 test settling-draw {two panels drawn from two records} -setup {
     set first [startup_record]
     set second [startup_record]
-    set work [file join [tcltest::temporaryDirectory] settling_work]
+    set work [file join $scratch settling_work]
 } -body {
     plots::plot_settling [dict create -input [list $first $second] -settled 10e-6 -enable 1e-6 \
         -label "synthetic" -output [file join $work settling.png] -work $work]
@@ -234,7 +238,7 @@ test settling-draw {two panels drawn from two records} -setup {
 
 test frequency-draw {two panels drawn from the sweep folder} -setup {
     set folder [sweep_folder]
-    set work [file join [tcltest::temporaryDirectory] frequency_work]
+    set work [file join $scratch frequency_work]
 } -body {
     plots::plot_frequency [dict create -input $folder -label "synthetic" \
         -output [file join $work frequency.png] -work $work]
@@ -247,4 +251,5 @@ test options-start-count {three start times for two records are refused} -body {
     plots::per_record [dict create -input {a b} -start {1e-6 2e-6 3e-6}] -start
 } -returnCodes error -match glob -result {*3 values for 2 records*}
 
+file delete -force $scratch
 cleanupTests
