@@ -311,7 +311,7 @@ if {[catch {
         set record [file join $work kept[range_value $range suffix].txt]
         file copy -force [dict get $records corner $range $setting $code] $record
         set result [settled_figures $record [range_value $range settled]]
-        dict set result startup_us [startup_us $result $enable]
+        dict set result startup_us [startup_us $result $enable [range_value $range settled]]
         dict set result settle_us [settle_us $result $enable [range_value $range settled]]
         set suffix [range_value $range suffix]
         foreach {figure name unit} {f_mhz f _mhz phase_error_deg phase_error _deg thd_vo1_pct thd_vo1 _pct

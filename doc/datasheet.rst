@@ -380,22 +380,47 @@ Waveforms and spectrum
 
 .. figure:: spectrum.png
 
-   Spectrum of VO1 and VO2 in dBc up to the tenth harmonic, from 200 cycles of
-   a 140 us record of the model at tt, code 16 (the model's own trim, 2.004
-   MHz), made by `make model-spectrum CORNER=tt` on a641b4f. The lines
-   between the harmonics, near -100 dBc, are the model's amplitude loop. The
-   model's harmonics run about 40% above the transistors' (THD of VO2 4.1%
-   here, 2.9% on the transistors at code 15), so the THD figures of this
-   datasheet come from the transistors.
+   Spectra of VO1 and VO2 in dBc from the trim bench's kept transistor
+   records at tt (schematic with the extracted DAC array, `signoff sim
+   signoff/siaquad.toml trim --corner tt` on 94560d6): CB 1, code 15 at
+   2.002 MHz (top) and CB 1, code 13 at 0.998 MHz (bottom), each over 16
+   cycles after 20 us and 30 us with a Hann window. The third harmonic of
+   VO2 is the largest, at -34.9 and -35.4 dBc.
+
+Start-up and settling
+---------------------
+
+.. figure:: settling.png
+
+   Swing of each cycle of VO1 and VO2 from EN in the same records, with the
+   settled swing and 10% either side. Start-up (the first cycle from which
+   every cycle swings at least 90% of the settled swing) takes 1.84 us and
+   settling (the swing of both outputs stays within 10% of its settled value)
+   6.71 us in the 2.00 MHz range, and 2.72 us and 9.05 us in the 1.00 MHz
+   range.
+
+The first cycles swing several times the settled value, because the loop
+starts at full gain and the amplitude loop holds until the envelope first
+reaches its reference. Settling, not start-up, is the time to wait before a
+receiver or the tester relies on the amplitude.
 
 Frequency against trim code
 ---------------------------
 
 .. figure:: frequency_code.png
 
-   Frequency against trim code at tt, slow and fast from the model's code
-   sweep (`make model-sweep` on a641b4f), with the 2.00 MHz target and the
-   trim window of 1.97 to 2.03 MHz.
+   Frequency against trim code from the model at tt, slow and fast, for every
+   bank setting (CB 0 to 3) in the 2.00 MHz range (left) and the 1.00 MHz
+   range (right), from `make model-sweep` on 94560d6. The heavy curve at each
+   corner is the setting that the coarse rule keeps (CB 0 at slow, CB 1 at
+   tt, CB 3 at fast, in both ranges), and the bars mark the limits at codes 0
+   and 63 (1.80 and 2.20 MHz, halved in the 1.00 MHz range).
+
+At the kept settings the model gives code 0 at 1.640 to 1.728 MHz and code 63
+at 2.340 to 2.488 MHz, or 0.813 to 0.867 MHz and 1.201 to 1.265 MHz in the
+1.00 MHz range. The frequency rises with every code at every setting. The
+largest step is 1.24% at tt and 1.15% at fast (at code 1), and the step next to
+the code nearest the target is 0.76% at tt and 0.59% at fast.
 
 DAC linearity and layout
 ------------------------
@@ -421,23 +446,24 @@ the transistor subcircuit. It is written term by term from the loop's
 characteristic equation, s^2 C1 C2 + s (gm1 C2 + G C1 - 2 gm2 C1) + G gm1 = 0
 with G = 1/R, and every coefficient is measured on the blocks at one corner:
 
-* R with its DC level, and C1 and C2 with the MIM capacitors, wire loads,
-  clamps, the amplitude detector's coupling and the comparator's input;
+* R with its DC level, and C1 and C2 at each of the eight bank settings (CB
+  and RNG) with the MIM capacitors, switches, wire loads, clamps, the
+  amplitude detector's coupling and the comparator's input;
 * the trim DAC as a base and six bit currents (and a small term in code^2);
 * OTA1 and OTA2 as tanh pairs whose gm, linear range and mirror lag follow
-  their tail current (cubic laws in ln I over 2 to 48 uA), with the input and
-  output loads of each VDDDA on x, z1 and ap;
-* DDA1 as its two compressing pairs into its output pole, and DDA2 as two
-  paths with one pole each;
-* OTA2's current set by the amplitude loop, whose set point on x is
-  a + k / f, as the droop of the real detector between peaks makes it;
+  their tail current (cubic laws in ln I over 2 to 48 uA), with a static
+  remainder over both inputs and the input and output loads of each VDDDA on
+  x, z1 and ap;
+* DDA1 as its two compressing pairs into its output pole, loaded by the MIM
+  and wire on ap, and DDA2 as two paths with one pole each;
+* OTA2's current set by the amplitude loop, with its set point on OTA2's
+  input swing measured at two frequencies in each range;
 * the comparator's extra input load on VO1 with TM high.
 
 The model is continuous-time. FOUT is held low through 1 kohm (take the
 tester's period as 16 periods of VO1), IREF is a conductance, and the model
 draws no supply current and makes no noise. Its amplitude loop is not
-characterised for speed, so start-up and envelope steps are the model's own
-(it settles in about 10 us).
+characterised for speed, so start-up and envelope steps are the model's own.
 
 To use it in a receiver simulation, build it and write the card for a corner:
 
@@ -451,79 +477,15 @@ and instantiate it in place of the transistor subcircuit:
 .. code-block:: spice
 
    .include build/model/siaquad_tt.mod
-   nosc vdd 0 iref en tm d0 d1 d2 d3 d4 d5 vo1 vo2 fout siaquad_card
+   nosc vdd 0 iref en tm d0 d1 d2 d3 d4 d5 cb0 cb1 rng vo1 vo2 fout siaquad_card
    .control
    pre_osdi build/model/siaquad.osdi
    .endc
 
-A 31 us transient of the model takes under a second, against about 80 s for
+A 31 us transient of the model takes about a second, against about 80 s for
 the transistors.
 
-In the CI run of a641b4f the model bench compared the model with transistor
-runs of the same netlist at codes 0, 32 and 63:
-
-.. list-table::
-   :header-rows: 1
-   :stub-columns: 1
-
-   * - Corner
-     - Code 0 (%)
-     - Code 32 (%)
-     - Code 63 (%)
-   * - tt
-     - -0.45
-     - -0.31
-     - -0.14
-   * - slow
-     - -0.16
-     - -0.14
-     - -0.11
-   * - fast
-     - -0.98
-     - +0.15
-     - +2.07
-
-At fast, code 63 (3.02 MHz) the model misses the specification's 2%. There the
-transistors show 2.5% of second harmonic on VO1 and a 34 mV drop of x's level,
-an even-order distortion that the model's odd compression does not carry. Use
-the model with that margin above about 2.9 MHz at the fast corner.
-
-The model's code sweep (`make model-sweep`, run once on a641b4f) reads:
-
-.. list-table::
-   :header-rows: 1
-   :stub-columns: 1
-
-   * - Corner
-     - Code 0 (MHz)
-     - Code 63 (MHz)
-     - Code nearest 2.00 MHz
-     - Step there (%)
-     - Largest step (%)
-   * - tt
-     - 1.280
-     - 2.744
-     - 16
-     - 1.45
-     - 5.91 (code 0 to 1)
-   * - slow
-     - 1.030
-     - 2.400
-     - 29
-     - 0.88
-     - 6.79 (code 0 to 1)
-   * - fast
-     - 1.557
-     - 3.080
-     - 7
-     - 2.52
-     - 5.32 (code 0 to 1)
-
-The frequency rises with every code at each corner. The step next to the
-trimmed code bounds the trimmed error at half its size, 1.26% at fast, which
-is inside the 1.5% of the frequency row. The steps are largest at the low
-codes, where gm1 grows fastest with the current, and they are far from the
-trim at every corner.
+MODEL_AGREEMENT_TABLE
 
 Phase noise
 -----------

@@ -19,7 +19,7 @@ dict for {key value} [lrange $argv 1 end] {
 if {[catch {
     set result [settled_figures $path [dict get $options -start]]
     if {"startup_us" in [dict get $options -figures]} {
-        dict set result startup_us [startup_us $result [dict get $options -enable]]
+        dict set result startup_us [startup_us $result [dict get $options -enable] [dict get $options -start]]
     }
     if {"settle_us" in [dict get $options -figures]} {
         dict set result settle_us [settle_us $result [dict get $options -enable] [dict get $options -start]]

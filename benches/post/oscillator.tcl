@@ -30,16 +30,17 @@ proc settled_figures {path start} {
 
 # Time from the EN edge to the end of the first cycle from which on every cycle
 # of both outputs swings at least 90% of its settled amplitude. A cycle runs
-# from one rising crossing of the level to the next, and its swing is half its
-# peak-to-peak.
-proc startup_us {result enable} {
+# from one rising crossing of the output's own mean over the settled window to
+# the next, and its swing is half its peak-to-peak.
+proc startup_us {result enable start} {
     set data [dict get $result data]
     set times [wave::column $data time]
-    set level [dict get $result level]
     set settled_at $enable
     foreach name {v(vo1) v(vo2)} settled {vo1_mv vo2_mv} {
         set floor [expr {0.9e-3 * [dict get $result $settled]}]
         set values [wave::column $data $name]
+        lassign [wave::window $times $values $start [lindex $times end]] - window
+        set level [expr {[tcl::mathop::+ {*}$window] / double([llength $window])}]
         set previous {}
         set first_good {}
         foreach crossing [wave::rising $times $values $level] {

@@ -463,7 +463,7 @@ proc plots::settling_figures {path enable settled} {
     set result [settled_figures $path $settled]
     set data [dict get $result data]
     set times [wave::column $data time]
-    set figures [dict create startup_us [startup_us $result $enable] settle_us [settle_us $result $enable $settled] \
+    set figures [dict create startup_us [startup_us $result $enable $settled] settle_us [settle_us $result $enable $settled] \
         f_mhz [dict get $result f_mhz] stop_us [expr {([lindex $times end] - $enable) * 1e6}]]
     foreach name {v(vo1) v(vo2)} output {vo1 vo2} {
         set values [wave::column $data $name]
