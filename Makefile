@@ -101,15 +101,16 @@ model-bench: build
 	signoff sim signoff/siaquad.toml model --corner $(CORNER)
 
 # the model over all 64 codes at every bank setting in both ranges at the CI corners,
-# and a long record for the spectrum, into build/model (outside CI); MODEL_JOBS caps
-# the ngspice runs
+# and a long record for the spectrum, into build/model (outside CI). Each corner has
+# its own run folder, because signoff empties a folder before it runs.
 MODEL_RUNS := build/model/model_runs.toml
-MODEL_JOBS ?= 2
 $(MODEL_RUNS): signoff/siaquad.toml scripts/model_config.tcl
 	tclsh scripts/model_config.tcl
 
 model-sweep: build $(MODEL_RUNS)
-	for corner in tt slow fast; do MODEL_JOBS=$(MODEL_JOBS) signoff sim $(MODEL_RUNS) sweep --corner $$corner || exit 1; done
+	for corner in tt slow fast; do \
+		signoff sim $(MODEL_RUNS) sweep --corner $$corner --out build/model/sweep_run_$$corner || exit 1; \
+	done
 
 model-spectrum: build $(MODEL_RUNS)
 	signoff sim $(MODEL_RUNS) spectrum --corner $(CORNER)

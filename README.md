@@ -139,7 +139,7 @@ Other targets, each outside CI:
 |---|---|
 | `make trim CORNER=slow` | the production trim at one corner in both ranges: the coarse rule and the search on the model, then the transistors within its bound |
 | `make model-bench CORNER=fast` | the model against the transistors at codes 0, 32 and 63 |
-| `make model-sweep` | the model over all 64 codes at tt, slow and fast, into build/model/sweep_*.txt, with each corner's model card |
+| `make model-sweep` | the model over all 64 codes at every bank setting in both ranges at tt, slow and fast, into build/model/sweep_*.txt, with each corner's model card |
 | `make model-spectrum CORNER=tt` | 240 cycles of the model at its own trimmed code, for the spectrum |
 | `make model-range CORNER=tt` | the model's codes 0 and 63 against the range rows; fails outside them |
 | `make model-compare CORNER=tt` | the model against transistor runs at other codes, the outer bank settings and the 1.00 MHz range, into build/model/compare_CORNER.txt |
