@@ -969,6 +969,186 @@ defined level. Every switch is therefore on while EN is low, and the gate
 logic is NOR2 and AOI21 gates with not-EN as an input. The bottom plates stay
 at or above -0.217 V in the osc and trim benches from EN.
 
+Crossings with the bank
+-----------------------
+
+Every block's shortest bench ran again at every crossing with the bank, on
+94560d6 (`make crossings JOBS=4`, no mismatch, schematic with the extracted
+array), and no row missed in any of the 60 runs. The ends bench applies the
+coarse rule on transistor runs at the crossing, so the codes 0 and 63 below
+are at the setting it kept. The crossings are named as in the first crossing
+table above.
+
+.. list-table::
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Figure
+     - ss -20 C 1.89 V
+     - ff 85 C 1.71 V
+     - ss 85 C
+     - ff -20 C
+     - ss -20 C rc low
+     - ss 85 C rc low
+     - ff -20 C rc high
+     - ff 85 C rc high
+     - tt rc low
+     - tt rc high
+   * - Kept setting
+     - 0
+     - 3
+     - 0
+     - 3
+     - 3
+     - 3
+     - 0
+     - 0
+     - 3
+     - 0
+   * - Code 0 at the kept setting (MHz), at most 1.80
+     - 1.692
+     - 1.661
+     - 1.586
+     - 1.794
+     - 1.693
+     - 1.626
+     - 1.753
+     - 1.653
+     - 1.709
+     - 1.669
+   * - Code 63 at the kept setting (MHz), at least 2.20
+     - 2.481
+     - 2.294
+     - 2.254
+     - 2.569
+     - 2.502
+     - 2.328
+     - 2.496
+     - 2.269
+     - 2.457
+     - 2.385
+   * - Smaller amplitude at codes 0 and 63 (mV), at least 50
+     - 73.0
+     - 66.8
+     - 65.0
+     - 75.8
+     - 65.3
+     - 65.2
+     - 73.9
+     - 72.8
+     - 70.5
+     - 69.6
+   * - Code 32, CB 1 (MHz)
+     - 1.946
+     - 2.520
+     - 1.788
+     - 2.778
+     - 2.681
+     - 2.516
+     - 1.972
+     - 1.824
+     - 2.652
+     - 1.885
+   * - THD of Vo2 at code 32 (%), at most 4
+     - 3.26
+     - 1.66
+     - 1.59
+     - 2.39
+     - 2.48
+     - 1.42
+     - 2.71
+     - 2.10
+     - 1.83
+     - 2.07
+   * - Phase margin DDA2 (deg), at least 60
+     - 74.0
+     - 65.9
+     - 69.6
+     - 70.8
+     - 73.9
+     - 69.6
+     - 70.8
+     - 66.1
+     - 70.4
+     - 70.4
+   * - Supply current at code 32 (uA), at most 450
+     - 357.5
+     - 389.4
+     - 361.3
+     - 384.2
+     - 359.1
+     - 378.9
+     - 365.7
+     - 384.7
+     - 381.5
+     - 363.6
+   * - Least tail headroom at code 32 (mV)
+     - 290.3
+     - 218.8
+     - 95.8
+     - 434.1
+     - 195.9
+     - 186.8
+     - 425.9
+     - 278.7
+     - 361.1
+     - 268.7
+
+The two misses of code 63 at the hot crossings with res and cap high are gone:
+the bank keeps its lowest setting there, and code 63 gives 2.254 MHz at ss,
+85 C and 2.269 MHz at ff, 85 C rc high. The closest figure is code 0 at
+ff, -20 C, 1.794 MHz at the highest setting against 1.80 (0.33% inside), where
+the bank has no more capacitance to add. The drawn VDDDA will add parasitic
+capacitance and lower every frequency, which moves that margin up and the one
+at ss, 85 C down (2.5% today), so the base is revisited with the extracted
+VDDDA.
+
+The trim bench ran at the two crossings at the ends of the spread and at the
+two where res and cap are low and THD of Vo2 had missed 4% (`signoff sim
+build/crossings.toml trim --corner NAME --samples 0` on 94560d6, C1 and C2
+in both ranges):
+
+.. list-table::
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Crossing
+     - Setting, code (2.00 / 1.00 MHz)
+     - f (MHz)
+     - Step to a neighbour (%)
+     - THD Vo2 (%)
+     - Settling (us)
+   * - ss 85 C
+     - 0, 30 / 0, 29
+     - 1.9954 / 1.0006
+     - 0.50 / 0.53
+     - 1.63 / 1.50
+     - 7.61 / 10.83
+   * - ff -20 C
+     - 3, 11 / 3, 9
+     - 2.0012 / 1.0034
+     - 0.83 / 0.88
+     - 2.38 / 2.53
+     - 5.61 / 8.04
+   * - tt rc low
+     - 3, 17 / 3, 14
+     - 1.9989 / 0.9984
+     - 0.71 / 0.77
+     - 1.79 / 1.89
+     - 5.91 / 7.91
+   * - ss -20 C rc low
+     - 3, 17 / 3, 14
+     - 2.0059 / 1.0030
+     - 0.76 / 0.83
+     - 2.32 / 2.65
+     - 5.10 / 7.83
+
+Every trimmed row is met at these crossings. THD of Vo2 falls from 4.20 to
+1.79% at tt rc low and from 5.53 to 2.32% at ss -20 C rc low, because the
+amplitude loop now holds OTA2's input swing rather than x. The step next to
+the trimmed code stays under 1.0% in both ranges. Drift from a 27 C trim reads
++3.32% at ff -20 C and -3.25% at ss 85 C.
+
 Amplitude loop on OTA2's input
 ------------------------------
 
@@ -1036,6 +1216,71 @@ they were counted twice. The rest now leaves out the loads on ap, and its
 admittance at ap is the detector's coupling alone. The model bench then read
 -0.57% at tt, -0.51% at slow and -0.44% at fast (worst of codes 0, 32 and 63
 at the kept setting, 94560d6), where fast had been +2.07% before the bank.
+
+Model at other codes, settings and the 1.00 MHz range
+-----------------------------------------------------
+
+The model bench judges codes 0, 32 and 63 at the kept setting in the 2.00 MHz
+range. `make model-compare CORNER=tt` (run once on 94560d6, outside CI)
+compares the model with transistor runs elsewhere:
+
+.. list-table::
+   :header-rows: 1
+
+   * - CB
+     - RNG
+     - Code
+     - Model (MHz)
+     - Transistors (MHz)
+     - Model error (%)
+   * - 1
+     - low
+     - 16
+     - 2.0112
+     - 2.0170
+     - -0.29
+   * - 1
+     - low
+     - 48
+     - 2.3685
+     - 2.3706
+     - -0.09
+   * - 0
+     - low
+     - 32
+     - 2.4872
+     - 2.4917
+     - -0.18
+   * - 3
+     - low
+     - 32
+     - 1.8130
+     - 1.8154
+     - -0.13
+   * - 1
+     - high
+     - 0
+     - 0.8666
+     - 0.8788
+     - -1.40
+   * - 1
+     - high
+     - 32
+     - 1.1186
+     - 1.1239
+     - -0.47
+   * - 1
+     - high
+     - 63
+     - 1.2654
+     - 1.2685
+     - -0.24
+
+The worst point is code 0 in the 1.00 MHz range, at -1.40%. The trim bench
+prints the model's error at its pick in both ranges, and in the 1.00 MHz range
+it reads 0.83% at tt and 0.89% at slow (transistors over the model, trim
+bench on 94560d6), so the candidates there are corrected by about 1% before
+the transistors run. The comparison was not run at slow or fast.
 
 Other model fixes
 -----------------
