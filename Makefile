@@ -127,7 +127,7 @@ model-compare: build $(MODEL_RUNS)
 # datasheet plots from recorded runs; each label names the source and the run
 PLOTS := tclsh doc/plots/plots.tcl
 PLOTS_DIR ?= doc
-OSC_RECORD ?= build/signoff/siaquad.sim.osc/spec/osc/tt/osc.txt
+OSC_RECORD ?= build/signoff/siaquad/spec/osc/tt/osc.txt
 OSC_LABEL ?= osc bench at tt, code 32, schematic with extracted DAC array
 TRIM_DIR ?= build/signoff/siaquad/spec/trim/tt
 TRIM_RECORDS ?= $(TRIM_DIR)/kept.txt $(TRIM_DIR)/kept_1m.txt
@@ -141,7 +141,7 @@ SETTLING_FROM ?= 20e-6 30e-6
 SETTLING_LABEL ?= $(TRIM_LABEL)
 SWEEP_DIR ?= build/model
 SWEEP_LABEL ?= model code sweep at every bank setting, tt, slow and fast
-DAC_TABLES ?= $(wildcard build/signoff/dac_array.sim.dac/spec/dac/tt*/dac_i1.txt)
+DAC_TABLES ?= $(wildcard build/signoff/dac_array/spec/dac/tt*/dac_i1.txt)
 DAC_LABEL ?= dac bench at tt, mismatch samples, extracted DAC array
 
 plots: plot-waveforms plot-spectrum plot-settling plot-frequency plot-dnl

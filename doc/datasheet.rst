@@ -201,8 +201,10 @@ the target is 16.0 us. A range takes 8 measurements for the coarse step, 6 for
 the search and 2 for the neighbours, 16 in all, or 32 for both ranges.
 
 The specification's frequency rows are taken with TM low. The testmode bench
-holds 16 x FOUT to VO1 within 0.25% in the 2.00 MHz range (FIGURE_TESTMODE).
-In the 1.00 MHz range the same check, run outside CI, reads FIGURE_TM1M.
+holds 16 x FOUT to VO1 within 0.25% in the 2.00 MHz range (-0.006% at tt,
+-0.005% at slow and -0.007% at fast in the CI run of 91ebed2). In the
+1.00 MHz range the same check at code 32, CB 1, run once outside CI on
+94560d6, reads -0.002% at tt, -0.002% at slow and -0.003% at fast.
 
 The trim bench (`make trim CORNER=...`) makes the same procedure in
 simulation for both ranges after one characterisation of the blocks. The
@@ -216,12 +218,12 @@ low, which the testmode row allows.
 Characteristics
 ---------------
 
-Every figure below comes from the clean-clone CI run of commit a641b4f
-(`signoff run signoff/siaquad.toml`). Figures marked S come from the
-schematic with the extracted DAC unit array, M from the Verilog-A model with
-its card from the same run, and E from the extracted array alone
-(`signoff run signoff/dac_array.toml`). The trimmed figures are at the code
-the trim bench kept at that corner.
+Every figure below comes from the clean-clone CI run of commit 91ebed2
+(`signoff run signoff/siaquad.toml`, SIGNOFF PASS). Figures marked S come from
+the schematic with the extracted DAC unit array, and M from the Verilog-A
+model with its card from the same run. The trimmed figures are at the setting
+and code that the trim bench kept at that corner in each range, and the range
+rows at the setting that the ends bench kept by the same coarse rule.
 
 .. list-table::
    :header-rows: 1
@@ -233,141 +235,243 @@ the trim bench kept at that corner.
      - tt
      - slow
      - fast
+   * - Kept setting and code, 2.00 MHz range
+     - 
+     - S
+     - CB 1, 15
+     - CB 0, 20
+     - CB 3, 21
    * - Frequency after trim (MHz)
      - 1.97 to 2.03
      - S
-     - 1.986
+     - 2.002
      - 1.996
-     - 2.014
-   * - Trim code kept
-     -
+     - 1.997
+   * - Step to the neighbouring codes (%)
+     - at most 1.0
      - S
-     - 15
-     - 29
-     - 7
+     - 0.74
+     - 0.70
+     - 0.58
    * - Quadrature phase error after trim (deg)
      - -3 to 3
      - S
-     - -0.14
-     - -0.56
-     - 0.20
+     - -0.03
+     - -0.08
+     - -0.32
    * - THD of VO1 after trim (%)
      - at most 4
      - S
-     - 1.10
-     - 1.13
-     - 1.36
+     - 0.66
+     - 0.97
+     - 0.49
    * - THD of VO2 after trim (%)
      - at most 4
      - S
-     - 2.93
-     - 3.19
-     - 3.25
-   * - VO1/VO2 amplitude ratio after trim
-     - 0.9 to 1.1 (stretch)
-     - S
-     - 1.27
-     - 1.58
-     - 1.03
+     - 1.98
+     - 2.81
+     - 1.84
    * - Start-up from EN to 90% amplitude (us)
      - at most 15
      - S
-     - 1.88
-     - 1.81
-     - 1.96
-   * - Drift with the code trimmed at 27 C (%)
+     - 1.84
+     - 1.92
+     - 1.66
+   * - Settling from EN to within 10% (us)
+     - at most 15
+     - S
+     - 6.71
+     - 6.19
+     - 5.84
+   * - VO1/VO2 amplitude ratio after trim
+     - 0.9 to 1.1 (stretch)
+     - S
+     - 1.24
+     - 1.36
+     - 1.21
+   * - Drift with the trim kept at 27 C (%)
      - reported
      - S
      - 0
-     - 3.33
-     - -2.88
-   * - Frequency at code 0 (MHz)
-     - at most 1.80
+     - 2.58
+     - -3.69
+   * - Kept setting and code, 1.00 MHz range
+     - 
      - S
-     - 1.289
-     - 1.039
-     - 1.576
-   * - Frequency at code 63 (MHz)
-     - at least 2.20
+     - CB 1, 13
+     - CB 0, 19
+     - CB 3, 18
+   * - Frequency after trim, 1.00 MHz range (MHz)
+     - 0.985 to 1.015
      - S
-     - 2.748
-     - 2.403
-     - 3.018
-   * - Frequency at code 32 (MHz)
-     - reported
+     - 0.998
+     - 0.997
+     - 1.003
+   * - Step to the neighbouring codes, 1.00 MHz range (%)
+     - at most 1.0
      - S
-     - 2.359
-     - 2.046
-     - 2.696
-   * - Smaller amplitude at code 32 (mV)
+     - 0.79
+     - 0.72
+     - 0.64
+   * - Quadrature phase error, 1.00 MHz range (deg)
+     - -3 to 3
+     - S
+     - -0.46
+     - -0.45
+     - -0.75
+   * - THD of VO1, 1.00 MHz range (%)
+     - at most 4
+     - S
+     - 0.58
+     - 0.85
+     - 0.40
+   * - THD of VO2, 1.00 MHz range (%)
+     - at most 4
+     - S
+     - 1.91
+     - 2.50
+     - 1.79
+   * - Start-up, 1.00 MHz range (us)
+     - at most 15
+     - S
+     - 2.71
+     - 2.81
+     - 2.43
+   * - Settling, 1.00 MHz range (us)
+     - at most 15
+     - S
+     - 9.05
+     - 9.20
+     - 7.56
+   * - Smaller amplitude, 1.00 MHz range (mV)
      - at least 50
      - S
-     - 74.5
-     - 66.5
-     - 84.4
+     - 72.4
+     - 68.2
+     - 76.2
+   * - Ratio of the ranges at the 2.00 MHz trim
+     - reported
+     - S
+     - 0.5061
+     - 0.5030
+     - 0.5113
+   * - Frequency at code 0, kept setting (MHz)
+     - at most 1.80
+     - S
+     - 1.738
+     - 1.649
+     - 1.690
+   * - Frequency at code 63, kept setting (MHz)
+     - at least 2.20
+     - S
+     - 2.490
+     - 2.427
+     - 2.346
    * - Smaller amplitude at codes 0 and 63 (mV)
      - at least 50
      - S
-     - 62.8
-     - 55.7
-     - 70.4
-   * - Supply current, code 32, TM low (uA)
+     - 70.2
+     - 65.9
+     - 73.9
+   * - Frequency at code 32, CB 1 (MHz)
+     - reported
+     - S
+     - 2.216
+     - 1.902
+     - 2.565
+   * - Smaller amplitude at code 32, CB 1 (mV)
+     - at least 50
+     - S
+     - 70.8
+     - 66.7
+     - 74.3
+   * - Supply current, code 32, CB 1, TM low (uA)
      - at most 450
      - S
-     - 378.2
-     -
-     -
+     - 370.9
+     - 
+     - 
    * - Phase error at code 32, 5 mismatch seeds (deg)
      - -3 to 3
      - S
-     - -0.67 to -0.52
-     -
-     -
+     - -0.47 to -0.35
+     - 
+     - 
    * - THD of VO1 / VO2 at code 32, 5 mismatch seeds (%)
      - at most 4
      - S
-     - 0.64 to 0.84 / 1.97 to 2.83
-     -
-     -
+     - 0.47 to 0.98 / 1.70 to 2.98
+     - 
+     - 
    * - DAC DNL, 30 mismatch seeds (LSB)
      - -0.5 to 0.5
-     - E
-     - -0.10 to 0.15
-     -
-     -
+     - S
+     - -0.21 to 0.14
+     - 
+     - 
    * - Phase margin of OTA1, DDA1 and DDA2, worst code (deg)
      - at least 60
      - S
-     - 84.1, 78.5, 70.4
-     - 85.0, 81.6, 73.9
-     - 83.2, 74.3, 66.1
-   * - Envelope overshoot after a 10% step (%)
+     - 83.2, 81.2, 70.4
+     - 84.3, 84.0, 73.9
+     - 82.2, 77.5, 66.1
+   * - Envelope overshoot after a 10% step, worst code (%)
      - at most 20
      - S
-     - 6.52
-     - 0.08
-     - 8.80
+     - 0.04
+     - 9.73
+     - 4.94
+   * - Same, 1.00 MHz range, code 32 (%)
+     - at most 20
+     - S
+     - 0.03
+     - 0.05
+     - 4.62
    * - 16 x FOUT against VO1 (%)
      - -0.25 to 0.25
      - S
-     - -0.001
-     - 0.013
+     - -0.006
+     - -0.005
      - -0.007
+   * - Bank span, highest over lowest setting
+     - at least 1.35
+     - S
+     - 1.364
+     - 1.376
+     - 1.355
+   * - Largest coarse step (%)
+     - at most 13
+     - S
+     - 12.31
+     - 12.81
+     - 12.09
+   * - Switch phase, omega R_on C (mrad)
+     - at most 2
+     - S
+     - 1.26
+     - 1.41
+     - 1.27
    * - Model against transistors, worst of codes 0, 32, 63 (%)
      - -2 to 2
      - M, S
-     - -0.45
-     - -0.16
-     - 2.07 (miss)
+     - -0.57
+     - -0.51
+     - -0.44
 
 The divider passes its Icarus testbench (0 failures) and reset test (0 unknown
 outputs), and after the OpenROAD flow on sky130hd it has no DRC or routing
 violation, 197.25 ns of setup slack and 0.112 ns of hold slack at the worst of
 the slow and fast corners with a 5% derate, against its 250 ns clock.
 
-The VO1/VO2 ratio is a stretch goal and is missed at tt and slow, because it
-follows omega R C2, which the trim does not hold. The model's miss at fast is
-described in the Model section.
+The VO1/VO2 ratio is a stretch goal and is missed at every corner, because it
+follows omega R C2, which the trim does not hold.
+
+The frequency moves with temperature after the trim: a die trimmed at 27 C runs
+2.58% high at -20 C (slow) and 3.69% low at 85 C (fast) in the 2.00 MHz range,
+about 50 to 75 kHz. A low-IF receiver sees that as an error of its IF. Where
+the channel filter cannot take it, the receiver must either track the IF in
+its own digital part or have the tester's trim repeated by the chip at its
+operating temperature, which takes 16 FOUT measurements a range.
 
 Waveforms and spectrum
 ----------------------
@@ -375,15 +479,15 @@ Waveforms and spectrum
 .. figure:: waveforms.png
 
    VO1 and VO2 over the last cycles of the osc bench record at tt, code 32,
-   TM off, on the schematic with the extracted DAC unit array (CI run of
-   a641b4f).
+   CB 1, 2.00 MHz range, TM off, on the schematic with the extracted DAC unit
+   array (CI run of 91ebed2).
 
 .. figure:: spectrum.png
 
    Spectra of VO1 and VO2 in dBc from the trim bench's kept transistor
-   records at tt (schematic with the extracted DAC array, `signoff sim
-   signoff/siaquad.toml trim --corner tt` on 94560d6): CB 1, code 15 at
-   2.002 MHz (top) and CB 1, code 13 at 0.998 MHz (bottom), each over 16
+   records at tt in the CI run of 91ebed2 (schematic with the extracted DAC
+   array): CB 1, code 15 at 2.002 MHz (top) and CB 1, code 13 at 0.998 MHz
+   (bottom), each over 16
    cycles after 20 us and 30 us with a Hann window. The third harmonic of
    VO2 is the largest, at -34.9 and -35.4 dBc.
 
@@ -392,12 +496,12 @@ Start-up and settling
 
 .. figure:: settling.png
 
-   Swing of each cycle of VO1 and VO2 from EN in the same records, with the
-   settled swing and 10% either side. Start-up (the first cycle from which
-   every cycle swings at least 90% of the settled swing) takes 1.84 us and
-   settling (the swing of both outputs stays within 10% of its settled value)
-   6.71 us in the 2.00 MHz range, and 2.72 us and 9.05 us in the 1.00 MHz
-   range.
+   Swing of each cycle of VO1 and VO2 from EN in the same records (CI run of
+   91ebed2), with the settled swing and 10% either side. Start-up (the first
+   cycle from which every cycle swings at least 90% of the settled swing)
+   takes 1.84 us and settling (the swing of both outputs stays within 10% of
+   its settled value) 6.71 us in the 2.00 MHz range, and 2.71 us and 9.05 us
+   in the 1.00 MHz range.
 
 The first cycles swing several times the settled value, because the loop
 starts at full gain and the amplitude loop holds until the envelope first
@@ -428,13 +532,14 @@ DAC linearity and layout
 .. figure:: dac_dnl.png
 
    DNL of the trim DAC on IOUT1 (I_B1) at tt over the dac bench's 30
-   mismatch samples, with the extracted unit array (CI run of a641b4f). The
+   mismatch samples, with the extracted unit array (CI run of 91ebed2). The
    step into each code is compared with the average step from code 0 to
    code 63.
 
 .. figure:: dac_array_layout.png
 
-   The drawn DAC unit array.
+   The drawn DAC unit array, 27 base units and binary groups of 1 to 32
+   units in common centroid with a ring of dummies (5883 um²).
 
 The plots are drawn by doc/plots/plots.tcl from recorded runs (`make plots`).
 
@@ -485,7 +590,42 @@ and instantiate it in place of the transistor subcircuit:
 A 31 us transient of the model takes about a second, against about 80 s for
 the transistors.
 
-MODEL_AGREEMENT_TABLE
+In the CI run of 91ebed2 the model bench compared the model with transistor
+runs of the same netlist at codes 0, 32 and 63, at the setting that the
+coarse rule keeps at each corner in the 2.00 MHz range:
+
+.. list-table::
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Corner
+     - Setting
+     - Code 0 (%)
+     - Code 32 (%)
+     - Code 63 (%)
+   * - tt
+     - CB 1
+     - -0.57
+     - -0.15
+     - -0.06
+   * - slow
+     - CB 0
+     - -0.51
+     - +0.02
+     - +0.07
+   * - fast
+     - CB 3
+     - -0.44
+     - -0.01
+     - -0.25
+
+The trim bench prints the model's error at its pick in both ranges. In the
+same run it reads +0.30%, +0.08% and +0.01% in the 2.00 MHz range and
++0.83%, +0.89% and +0.40% in the 1.00 MHz range at tt, slow and fast
+(transistors over the model). A comparison at other codes, the outer settings
+and the 1.00 MHz range (`make model-compare CORNER=tt`, outside CI) found the
+model within 0.29% in the 2.00 MHz range and within 1.40% in the 1.00 MHz
+range, where code 0 is the worst point.
 
 Phase noise
 -----------
@@ -505,38 +645,39 @@ and an nfet make noise in .noise (the resistor reads 1.00 of 4kTR).
    :header-rows: 1
    :stub-columns: 1
 
-   * - Estimate, code 16 (near the trim)
+   * - Estimate, CB 1, code 16
      - tt
      - slow
      - fast
    * - Carrier (MHz)
      - 2.014
-     - 1.722
-     - 2.342
+     - 1.716
+     - 2.351
    * - Loaded Q
-     - 0.48
-     - 0.44
-     - 0.53
+     - 0.50
+     - 0.47
+     - 0.56
    * - Noise at the break (nV/rtHz)
-     - 69.0
-     - 66.2
-     - 73.6
+     - 70.0
+     - 67.1
+     - 74.5
    * - Flicker corner (kHz)
-     - 4.3
-     - 4.8
-     - 4.2
+     - 3.5
+     - 3.6
+     - 3.8
    * - L at 10 kHz (dBc/Hz)
-     - -77.9
-     - -78.1
-     - -77.7
+     - -76.6
+     - -77.3
+     - -75.7
    * - L at 100 kHz (dBc/Hz)
-     - -99.3
-     - -99.6
-     - -99.0
+     - -97.8
+     - -98.5
+     - -96.9
 
-At code 32 the estimate is -73.6 dBc/Hz at 10 kHz and -96.2 dBc/Hz at
-100 kHz at tt. The runs were made on a641b4f, one a corner
-(`signoff sim signoff/siaquad.toml phase_noise --corner NAME`), outside CI.
+At code 32 the estimate is -75.0 dBc/Hz at 10 kHz and -96.7 dBc/Hz at
+100 kHz at tt. The runs were made on 91ebed2, the commit of the CI run, one
+a corner (`signoff sim signoff/siaquad.toml phase_noise --corner NAME`),
+outside CI. The estimate is for the 2.00 MHz range only.
 An RC loop of this kind has a loaded Q near 0.5, so a receiver that needs a
 lower phase noise than these figures must clean the reference up after it.
 Including the gain slope in Q would lower every figure by 3 to 4 dB, and the

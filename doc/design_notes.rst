@@ -950,6 +950,12 @@ was built:
   sets gminsteps=0 (about 20 s a corner);
 * `ac lin 2` from 1 to 2 MHz did not give both frequencies, so the bench asks for
   three points and reads the first and the last.
+* at slow, source stepping fails before each AC run and ngspice finds the DC
+  point by its transient operating point, which signoff reports as a note in
+  the CI run of 91ebed2. It happens as well without the lone bank described
+  below (scratch copy of the bench at slow), so it comes from the whole
+  circuit. The capacitances there follow the same pattern as at tt and fast,
+  but the cause has not been traced.
 
 In the CI run of a638fad the switch phase read 23.9 mrad at fast against 2,
 after the new amplitude loop was merged. The bench took the real part that

@@ -34,77 +34,86 @@ trim only holds the frequency.
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` on commit a641b4f
-(`signoff run signoff/siaquad.toml`, verdict SIGNOFF OPEN, and `signoff run
-signoff/dac_array.toml`, verdict SIGNOFF PASS). Every oscillator figure comes
-from the schematic with the extracted DAC unit array: the VDDDAs, the bias
-block and the comparator as transistors, the divider as synthesised PDK cells,
-and the drawn array extracted with its capacitances. The model's figures come
-from the Verilog-A model with its card characterised in the same run. The
-trimmed rows are at the code that the trim bench kept at that corner (15 at tt,
-29 at slow, 7 at fast).
+The figures below come from one clean-clone run of `.ci/run` on commit 91ebed2
+with an empty HOME on 8 cores (1423 s). `signoff run signoff/siaquad.toml`
+ended in SIGNOFF PASS and `signoff run signoff/dac_array.toml` in SIGNOFF
+PASS. Every oscillator figure comes from the schematic with the extracted DAC
+unit array: the VDDDAs, the bias block, the capacitor banks and the comparator
+as transistor subcircuits, the divider as synthesised PDK cells, and the drawn array
+extracted with its capacitances. The model's figures come from the Verilog-A
+model with its card characterised in the same run. The trimmed rows are at the
+setting and code that the trim bench kept at that corner in each range, and
+the range rows at the setting that the ends bench kept by the same rule.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Frequency after trim (MHz) | 1.97 to 2.03 | 1.986 | 1.996 | 2.014 |
-| Quadrature phase error after trim (deg) | -3 to 3 | -0.14 | -0.56 | 0.20 |
-| THD of Vo1 after trim (%) | at most 4 | 1.10 | 1.13 | 1.36 |
-| THD of Vo2 after trim (%) | at most 4 | 2.93 | 3.19 | 3.25 |
-| Start-up to 90% of settled amplitude (us) | at most 15 | 1.88 | 1.81 | 1.96 |
-| Vo1/Vo2 amplitude ratio after trim (stretch) | 0.9 to 1.1 | 1.27 | 1.58 | 1.03 |
-| Drift from a 27 C trim (%, reported) | none | 0 | 3.33 | -2.88 |
-| Frequency at code 0 (MHz) | at most 1.80 | 1.289 | 1.039 | 1.576 |
-| Frequency at code 63 (MHz) | at least 2.20 | 2.748 | 2.403 | 3.018 |
-| Smaller amplitude at codes 0 and 63 (mV) | at least 50 | 62.8 | 55.7 | 70.4 |
-| Frequency at code 32, untrimmed (MHz) | reported | 2.359 | 2.046 | 2.696 |
-| Smaller amplitude at code 32 (mV) | at least 50 | 74.5 | 66.5 | 84.4 |
-| Model against transistors, worst of codes 0, 32, 63 (%) | -2 to 2 | -0.45 | -0.16 | 2.07 (miss) |
-| Quadrature phase error at code 32 (deg) | -3 to 3 | -0.66 | | |
-| Same, 5 mismatch seeds (deg) | -3 to 3 | -0.67 to -0.52 | | |
-| THD of Vo1 at code 32, 5 mismatch seeds (%) | at most 4 | 0.64 to 0.84 | | |
-| THD of Vo2 at code 32, 5 mismatch seeds (%) | at most 4 | 1.97 to 2.83 | | |
-| Supply current, code 32, TM off (uA) | at most 450 | 378.2 | | |
-| DAC DNL, 30 mismatch seeds (LSB) | -0.5 to 0.5 | -0.10 to 0.15 | | |
-| DAC non-monotonic steps, 30 seeds | 0 | 0 | | |
-| Phase margin, OTA1 on the all-pass filter, worst of codes 0, 32, 63 (deg) | at least 60 | 84.1 | 85.0 | 83.2 |
-| Phase margin, DDA1, worst of codes 0, 32, 63 (deg) | at least 60 | 78.5 | 81.6 | 74.3 |
-| Phase margin, DDA2, worst of codes 0, 32, 63 (deg) | at least 60 | 70.4 | 73.9 | 66.1 |
-| Envelope overshoot after a 10% reference step, worst of codes 0, 32, 63 (%) | at most 20 | 6.52 | 0.08 | 8.80 |
-| 16 x FOUT against Vo1 with TM off (%) | -0.25 to 0.25 | -0.001 | 0.013 | -0.007 |
-| Divider bench failures, Icarus | 0 | 0 | | |
-| Unknown divider outputs after reset, Icarus | 0 | 0 | | |
-| Divider DRC and routing violations after the OpenROAD flow | 0 | 0 | | |
-| Divider setup slack, worst of slow and fast, 5% derate (ns) | at least 0 | 197.25 | | |
-| Divider hold slack, worst of slow and fast, 5% derate (ns) | at least 0 | 0.112 | | |
-| DNL with the drawn array alone, 30 seeds (LSB, dac_array.toml) | -0.5 to 0.5 | -0.10 to 0.15 | | |
+| Frequency after trim (MHz) | 1.97 to 2.03 | 2.002 | 1.996 | 1.997 |
+| Kept setting and code |  | CB 1, 15 | CB 0, 20 | CB 3, 21 |
+| Step to the neighbouring codes (%) | at most 1.0 | 0.74 | 0.70 | 0.58 |
+| Quadrature phase error after trim (deg) | -3 to 3 | -0.03 | -0.08 | -0.32 |
+| THD of Vo1 / Vo2 after trim (%) | at most 4 | 0.66 / 1.98 | 0.97 / 2.81 | 0.49 / 1.84 |
+| Start-up / settling from EN (us) | at most 15 | 1.84 / 6.71 | 1.92 / 6.19 | 1.66 / 5.84 |
+| Frequency after trim, 1.00 MHz range (MHz) | 0.985 to 1.015 | 0.998 | 0.997 | 1.003 |
+| Kept setting and code, 1.00 MHz range |  | CB 1, 13 | CB 0, 19 | CB 3, 18 |
+| Step to the neighbouring codes, 1.00 MHz range (%) | at most 1.0 | 0.79 | 0.72 | 0.64 |
+| Quadrature phase error, 1.00 MHz range (deg) | -3 to 3 | -0.46 | -0.45 | -0.75 |
+| THD of Vo1 / Vo2, 1.00 MHz range (%) | at most 4 | 0.58 / 1.91 | 0.85 / 2.50 | 0.40 / 1.79 |
+| Start-up / settling, 1.00 MHz range (us) | at most 15 | 2.71 / 9.05 | 2.81 / 9.20 | 2.43 / 7.56 |
+| Smaller amplitude, 1.00 MHz range (mV) | at least 50 | 72.4 | 68.2 | 76.2 |
+| Ratio of the ranges at the 2.00 MHz trim (reported) |  | 0.5061 | 0.5030 | 0.5113 |
+| Vo1/Vo2 amplitude ratio after trim (stretch) | 0.9 to 1.1 | 1.24 | 1.36 | 1.21 |
+| Drift from a 27 C trim (%, reported) |  | 0 | 2.58 | -3.69 |
+| Frequency at code 0 / 63, kept setting (MHz) | at most 1.80 / at least 2.20 | 1.738 / 2.490 | 1.649 / 2.427 | 1.690 / 2.346 |
+| Smaller amplitude at codes 0 and 63 (mV) | at least 50 | 70.2 | 65.9 | 73.9 |
+| Frequency at code 32, CB 1, untrimmed (MHz) | reported | 2.216 | 1.902 | 2.565 |
+| Smaller amplitude at code 32, CB 1 (mV) | at least 50 | 70.8 | 66.7 | 74.3 |
+| Model against transistors, worst of codes 0, 32, 63 (%) | -2 to 2 | -0.57 | -0.51 | -0.44 |
+| Quadrature phase error at code 32, CB 1 (deg) | -3 to 3 | -0.32 |  |  |
+| Same, 5 mismatch seeds (deg) | -3 to 3 | -0.47 to -0.35 |  |  |
+| THD of Vo1 / Vo2 at code 32, 5 mismatch seeds (%) | at most 4 | 0.47 to 0.98 / 1.70 to 2.98 |  |  |
+| Supply current, code 32, CB 1, TM off (uA) | at most 450 | 370.9 |  |  |
+| DAC DNL, 30 mismatch seeds (LSB) | -0.5 to 0.5 | -0.21 to 0.14 |  |  |
+| DAC non-monotonic steps, 30 seeds | 0 | 0 |  |  |
+| Phase margin of OTA1, DDA1, DDA2, worst of codes 0, 32, 63 (deg) | at least 60 | 83.2, 81.2, 70.4 | 84.3, 84.0, 73.9 | 82.2, 77.5, 66.1 |
+| Envelope overshoot after a 10% reference step, worst code (%) | at most 20 | 0.04 | 9.73 | 4.94 |
+| Same, 1.00 MHz range, code 32 (%) | at most 20 | 0.03 | 0.05 | 4.62 |
+| 16 x FOUT against Vo1 with TM off (%) | -0.25 to 0.25 | -0.006 | -0.005 | -0.007 |
+| Bank span / largest coarse step (%) | at least 1.35 / at most 13 | 1.364 / 12.31 | 1.376 / 12.81 | 1.355 / 12.09 |
+| Bank switch phase, omega R_on C (mrad) | at most 2 | 1.26 | 1.41 | 1.27 |
+| Divider bench failures / unknown outputs after reset, Icarus | 0 | 0 / 0 |  |  |
+| Divider DRC and routing violations after the OpenROAD flow | 0 | 0 |  |  |
+| Divider setup / hold slack, worst of slow and fast, 5% derate (ns) | at least 0 | 197.25 / 0.112 |  |  |
 
-The model misses at fast, code 63, where it runs 2.07% above the transistors
-(3.080 against 3.018 MHz). Its other eight figures lie within 0.98%. That row
-is on the pending list with what the design notes found about it. The trim
-made 2, 5 and 4 transistor runs at tt, slow and fast, where the search on
-transistors alone made 7, 14 and 13.
+The amplitude ratio is a stretch row: it follows omega R C2, which the trim
+does not hold, and it misses at every corner. Drift from a 27 C trim is a
+reported figure that a receiver sees as IF error; the datasheet says how to
+live with it. The trim made 7, 9 and 10 transistor runs at tt, slow and fast
+for both ranges, the 27 C trims for the drift and the neighbours of each kept
+code.
 
-The phase noise is an estimate from .noise on the opened loop and Leeson's
-relation (phase-noise bench on the schematic, run once on a641b4f outside CI):
--77.9 dBc/Hz at 10 kHz and -99.3 dBc/Hz at 100 kHz at tt, code 16.
+Outside CI, every block's shortest bench ran at the ten crossings of the
+specification's ranges with no row missed, and the trim bench ran at the four
+crossings at the ends of the spread and where res and cap are low, with every
+trimmed row met (design notes, section Crossings with the bank). The phase
+noise is an estimate from .noise on the opened loop and Leeson's relation
+(datasheet, section Phase noise).
 
 The drawn array has zero DRC errors in the KLayout deck and in Magic's full
-rules, and matches its schematic in LVS (73 devices and 9 ports). It takes
-6179 um². Four planted faults are caught: the swapped DDA2 inputs by the
-oscillates_tt row, the DAC's MSB steering pair with its gates swapped by the
-frequency_code0 row and by the model's own range check (`make model-range`,
-which prints the model's moved code 0), a B4 unit strapped to the B3 bus by
-LVS, and a divider that leaves reset on the first clock edge by the logic
-bench.
+rules, and matches its schematic in LVS. It takes 5883 um². Five planted
+faults are caught: the swapped DDA2 inputs by the oscillates_tt row, the DAC's
+MSB steering pair with its gates swapped by the dac_monotonic row and by the
+model's own range check, the copy's bank switch driven from a coarse bit by the
+bank bench, a B4 unit strapped to the B3 bus by LVS, and a divider that leaves
+reset on the first clock edge by the logic bench.
 
 ![DAC unit array](doc/dac_array_layout.png)
 
 The start-up time is taken from the EN edge to the end of the first cycle from
 which on every cycle of both outputs swings at least 90% of its settled
-amplitude. The amplitude ratio is a stretch row: it follows omega R C2, which
-the trim does not hold, and it misses at tt and slow. The datasheet
-(doc/datasheet.rst) has the model, the trim on the tester, the phase-noise
-estimate and the plots. The crossing misses found outside CI are on the
+amplitude, and the settling time from the EN edge until the swing of both
+outputs stays within 10% of its settled value. The datasheet
+(doc/datasheet.rst) has the trim procedure with the coarse step, the model,
+the phase-noise estimate and the plots. The misses found outside CI are on the
 pending list (signoff/pending) and in the design notes.
 
 ## Set-up
