@@ -27,13 +27,16 @@ C1 and C2 are two identical capacitor banks of cap_mim_m3_1. Each has a fixed
 part of 5.26 pF, coarse units of 0.80 pF on CB0 and 1.60 pF on CB1, and a copy
 of that set (6.18 pF fixed and the same units) that RNG adds for the 1.00 MHz
 range. Every switched capacitor has its bottom plate on an nfet to VSS, and
-every switch is on while EN is low. A coarse step moves the frequency by 9.5%
-to 12.8%, and the four settings span about 1.36 times, which takes the spread
-of gm1/C over process, supply and temperature.
+every switch is on while EN is low. The capacitances are the MIM's at typical.
+A coarse step moves the frequency by 9.5% to 12.8%, and the four settings span
+1.355 to 1.376 times over tt, slow and fast (bank bench, schematic, CI run of
+91ebed2), which takes the spread of gm1/C over process, supply and
+temperature.
 
 A 6-bit binary-weighted current-steering DAC above a base of 27 units sets the
-tail current I_B1 of VDDDA1, and so gm1, for the fine trim (I(63)/I(0) about
-3.3, f(63)/f(0) about 1.4 at one setting). VDDDA2 gets 0.375 I_B1 plus a part
+tail current I_B1 of VDDDA1, and so gm1, for the fine trim. I(63)/I(0) is 90/27
+by design, and f(63)/f(0) at the kept setting is 1.43 at tt, 1.47 at slow and
+1.39 at fast (ends bench, schematic, CI run of 91ebed2). VDDDA2 gets 0.375 I_B1 plus a part
 steered by an amplitude loop. The loop in the bias block holds OTA2's input
 swing, x - ap = 2 (VO2 - vref), to a reference taken from a resistor divider on
 VDD, with a full-wave averaging detector whose set point does not follow the
@@ -177,8 +180,8 @@ Each die is trimmed once in each range on the tester. The surrounding chip
 holds two trims (CB1, CB0 and D5 to D0 for each range) and applies the one
 that RNG selects. One trim cannot serve both ranges, because the MIM moves with
 process while the load on x and z1 that does not switch does not, so the ratio
-of the ranges at one trim lies between about 0.503 and 0.511 rather than at
-0.500.
+of the ranges at one trim lies between 0.503 and 0.511 rather than at 0.500
+(trim bench, schematic, CI run of 91ebed2).
 
 For each range (RNG low for 2.00 MHz, RNG high for 1.00 MHz):
 

@@ -973,7 +973,7 @@ and the clamps take the top plate from about 0.6 V to VSS, the bottom plate
 follows it down to about -0.5 V, and in the EN-low operating point it has no
 defined level. Every switch is therefore on while EN is low, and the gate
 logic is NOR2 and AOI21 gates with not-EN as an input. The bottom plates stay
-at or above -0.217 V in the osc and trim benches from EN.
+at or above -0.217 V in the osc and trim benches from EN (19ac5c7).
 
 Crossings with the bank
 -----------------------
@@ -1163,7 +1163,8 @@ drooped with the period (about 119 mV + 42.6 mV MHz/f at tt), so x would have
 settled about 15% higher at 1.00 MHz and THD of Vo2 would have followed k. The
 new loop couples x and ap through MIM and high-resistance returns onto a
 degenerated nfet pair and averages the full-wave difference, which is OTA2's
-input 2 (Vo2 - vref). These failures were met while it was built:
+input 2 (Vo2 - vref). These failures were met while it was built, in agc, osc
+and trim bench runs before 0a28b42:
 
 * a low resistance in the ripple filter made the followers slew on the falling
   half of each peak, and the averaged level drooped like a peak detector, so
@@ -1195,7 +1196,8 @@ the detector, one at each amplitude. The first version copied the whole rest
 of the top level seven times. ngspice keeps the kit's model parameters for each
 transistor instance, so the deck took 2.4 GB, and with three corners side by
 side the machine killed runs ("child killed: kill signal"). Each copy is now
-the bias block alone with the detector's divider, 180 to 530 MB a deck.
+the bias block alone with the detector's divider, 180 to 530 MB a deck
+(76c631f).
 
 Runs out of memory in CI
 ------------------------
@@ -1338,7 +1340,7 @@ Vo1 dip after EN
 ----------------
 
 Right after EN rises, Vo1 goes to about -0.16 V at tt and -0.19 V at fast for
-about 0.7 us. No junction conducts at that level, and the dip is capacitive.
+about 0.7 us (osc bench on cb9548f). No junction conducts at that level, and the dip is capacitive.
 While EN is low the DDA tails and wells float high, and each pair's gate on
 z1 sees about 0.36 pF to them. When the DDA bias arrives the tails fall by
 about 1.5 V and pull 1.1 to 1.3 pC out of z1 through the pairs of DDA1 and
