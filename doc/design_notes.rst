@@ -1336,6 +1336,30 @@ mixes with the step pattern. Cubic interpolation removes them, and a
 transistor record at tt resampled that way shows no component between the
 harmonics.
 
+Start-up level
+--------------
+
+The start-up time counted each output's cycles from the mean of Vo2, while the
+settling time used each output's own mean. The two levels were 596 and 604 mV
+in the trim bench at tt, so the figure hardly moved, but an output with its own
+DC shift would have been timed against the wrong level. Start-up now uses each
+output's own mean over the settled window (e957298).
+
+Datasheet plots in both ranges
+------------------------------
+
+* With 24 curves the frequency plot's legend covered curves in each panel, so
+  one legend sits in a strip below both panels.
+* The spectrum's title, which names both kept codes, did not fit a 640 px
+  canvas, which is now 720 px wide.
+* On a linear axis the first cycles of start-up (up to about 590 mV) squashed
+  the settling plot's 10% band, so its swing axis is logarithmic.
+* The plot tests first wrote their scratch files into the working directory,
+  and now use a folder under TMPDIR.
+* `make model-sweep` ran the three corners into one run folder, which signoff
+  empties before each run, so the earlier corners' logs were lost. Each corner
+  now has its own folder.
+
 Vo1 dip after EN
 ----------------
 
