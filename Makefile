@@ -11,7 +11,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
 .PHONY: all build divider dac-array layout layout-png model test signoff check osc bench crossings clean \
-	logic flow phase-noise trim model-bench model-sweep model-spectrum model-range model-compare plots plot-waveforms plot-spectrum plot-settling plot-frequency plot-dnl
+	logic flow phase-noise trim model-bench model-sweep model-spectrum model-range model-compare offset plots plot-waveforms plot-spectrum plot-settling plot-frequency plot-dnl
 
 all: build
 
@@ -41,21 +41,27 @@ dac-array:
 	tclsh cells/dac_array.tcl > build/cells/dac_array.spice
 	cmp build/cells/dac_array.spice cells/dac_array.spice
 
-# DAC unit array layout. Magic exits 0 after a script error, so the GDS is
-# removed first and must be there afterwards.
-LAYOUT_GDS := build/layout/dac_array.gds
+# Drawn cells: the DAC unit array and the VDDDA. Magic exits 0 after a script
+# error, so each GDS is removed first and must be there afterwards.
+LAYOUT_CELLS := dac_array vddda
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 layout:
 	@mkdir -p build/layout
-	rm -f $(LAYOUT_GDS)
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dac_array.tcl < /dev/null > build/layout/dac_array.log 2>&1
-	@test -s $(LAYOUT_GDS) || { tail -20 build/layout/dac_array.log; exit 1; }
+	@for cell in $(LAYOUT_CELLS); do \
+		rm -f build/layout/$$cell.gds; \
+		echo "magic layout/$$cell.tcl"; \
+		magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl < /dev/null > build/layout/$$cell.log 2>&1; \
+		test -s build/layout/$$cell.gds || { tail -20 build/layout/$$cell.log; exit 1; }; \
+	done
 	@sed -n '/^dac_array:/,/Generating/{/Generating/!p}' build/layout/dac_array.log
+	@grep '^vddda:' build/layout/vddda.log
 
-# picture of the array for the docs, committed with its script
+# pictures of the drawn cells for the docs, committed with their script
 layout-png: layout
-	klayout -zz -r doc/dac_array_layout.py -rd gds=$(LAYOUT_GDS) -rd png=doc/dac_array_layout.png
+	for cell in $(LAYOUT_CELLS); do \
+		klayout -zz -r doc/layout_png.py -rd gds=build/layout/$$cell.gds -rd png=doc/$${cell}_layout.png || exit 1; \
+	done
 
 test:
 	tclsh tests/all.tcl
@@ -123,6 +129,18 @@ model-range: build $(MODEL_RUNS)
 # 1.00 MHz range, into build/model/compare_CORNER.txt
 model-compare: build $(MODEL_RUNS)
 	signoff sim $(MODEL_RUNS) compare --corner $(CORNER)
+
+# OTA2's input and the offsets behind it at the DC operating point, 30 mismatch
+# seeds at tt, outside CI. signoff sim gives no note for an operating point that
+# ngspice found only by its transient fallback, so the logs are searched for one.
+OFFSET_RUNS := build/offset/siaquad_offset.toml
+OFFSET_LOGS := build/signoff/siaquad_offset.sim.offset/spec/offset/tt_sample_*/run.log
+$(OFFSET_RUNS): signoff/siaquad.toml scripts/model_config.tcl
+	tclsh scripts/model_config.tcl offset
+
+offset: build $(OFFSET_RUNS)
+	signoff sim $(OFFSET_RUNS) offset --corner tt --samples 30; status=$$?; \
+	if grep -l "Transient op" $(OFFSET_LOGS); then exit 1; fi; exit $$status
 
 # datasheet plots from recorded runs; each label names the source and the run
 PLOTS := tclsh doc/plots/plots.tcl

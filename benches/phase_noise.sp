@@ -66,7 +66,6 @@ xcdc vdc 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * VDDDA1, all-pass filter
 xap vdd 0 x z1 z1 x z1 ap ap ib1 idda1 en vddda
-xcap ap 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * VDDDA2, lossy integrator, VN driven at the break
 xli vdd 0 x vn x z1 vref vo2 vo2 ib2_pin idda2_pin en vddda

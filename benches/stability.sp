@@ -77,7 +77,6 @@ vprobe_ota1 fb_ota1 z1 dc 0 ac 0
 iprobe_ota1 0 z1 dc 0 ac 0
 vprobe_dda1 fb_dda1 ap dc 0 ac 0
 iprobe_dda1 0 ap dc 0 ac 0
-xcap ap 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * VDDDA2, lossy integrator on x2, probe at WFB
 xli vdd 0 x ap x2 z1 vref vo2 fb_dda2 ib2 idda2 en vddda

@@ -45,10 +45,6 @@ xap VDD VSS x VO1 VO1 x VO1 ap ap ib1 idda1 EN vddda
 * VDDDA2: lossy integrator, VO2 = x - z1 + vref
 xli VDD VSS x ap x VO1 vref VO2 VO2 ib2 idda2 EN vddda
 
-* ap load: DDA1 alone is faster than its fold and mirror poles, so 0.2 pF
-* on ap brings its phase margin over 60 degrees
-xcap ap VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-
 * trim DAC: I_B1 to VDDDA1, 0.375 I_B1 to VDDDA2
 xdac VDD VSS idac D0 D1 D2 D3 D4 D5 ib1 ib2 EN dac
 

@@ -87,4 +87,9 @@ XDMAC mirror_ac mirror_ac mirror_a mirror_a sky130_fd_pr__pfet_01v8_lvt w=16 l=0
 XDMB mirror_b mirror_a VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XDMBC W mirror_ac mirror_b mirror_b sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
+* W compensation, bottom plate on W
+* The drawn fold, mirror and dummy junctions lower the DDA loop's second poles, which put
+* DDA2's phase margin at 57.6 degrees at fast on the extracted cell.
+XCC VSS W sky130_fd_pr__cap_mim_m3_1 w=8 l=12.5
+
 .ends vddda
