@@ -253,7 +253,7 @@ via1_pad [expr {$strap_cascode - 0.6}] [pad XNPDC 1]
 hline [pad XNPDC 1] [expr {$strap_cascode - 0.6}] $strap_cascode
 via2 $strap_cascode [pad XNPDC 1]
 riser [strip XNPD 1] [expr {$row4 - 3}] [expr {[strip XNPD 1] - 0.6}]
-vstrap [expr {[strip XNPD 1] - 0.6}] 0 [expr {$row4 - 3}]
+vstrap [expr {[strip XNPD 1] - 0.6}] 0.2 [expr {$row4 - 3}]
 
 # bottom switches: VSS, enb and the drains
 set low_source [expr {$switch_low - 0.25}]
@@ -263,7 +263,7 @@ hline $low_source [strip XENN 1] [strip XOFFZ -1] \
 via1 [strip XENN 1] $switch_low
 rect m2 [expr {[strip XENN 1] - 0.13}] $low_source [expr {[strip XENN 1] + 0.13}] [expr {$switch_low + 0.16}]
 via2 4.0 $low_source
-vstrap 4.0 0 $low_source
+vstrap 4.0 0.2 $low_source
 hline [pad XOFFNP -1] $strap_enb [at XOFFZ x] {} [list [at XOFFNP x] [at XOFFNC x] [at XOFFZ x]]
 via2 $strap_enb [pad XOFFNP -1]
 riser [strip XENN -1] $switch_low $strap_enb
@@ -481,7 +481,7 @@ riser [strip XDCB -1] [expr {$row3 + 1}] $strap_w
 set sink_low [at XDNR y]
 hline $sink_low [strip XDNR 1] [strip XDSA 1] [list [strip XDNR 1] [strip XDSA 1]]
 riser [strip XDSA 1] [expr {$sink_low + 1}] [expr {[strip XDSA 1] + 0.6}]
-vstrap [expr {[strip XDSA 1] + 0.6}] 0 [expr {$sink_low + 1}]
+vstrap [expr {[strip XDSA 1] + 0.6}] 0.2 [expr {$sink_low + 1}]
 riser [strip XDNR -1] $sink_low $strap_sink
 via1_pad [expr {$strap_sink + 0.6}] [pad XDNR -1]
 hline [pad XDNR -1] $strap_sink [expr {$strap_sink + 0.6}]
