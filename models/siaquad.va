@@ -164,7 +164,7 @@ module siaquad(vdd, vss, iref, en, tm, d0, d1, d2, d3, d4, d5, cb0, cb1, rng, vo
     real vdd_level, vdc, code, omega, envelope, a_set, steer, iagc;
     real b0, b1, br, c1, c2, c12, g1, g2;
     real half1, half2, t1, t2, swing, sense, sense0;
-    real cm1, cm2, vd1, vd2, static1, static2;
+    real cm1, cm2, vd1, vd2, static1, static2, pair1_source;
 
     analog begin
         vdd_level = V(vdd, vss);
@@ -269,9 +269,15 @@ module siaquad(vdd, vss, iref, en, tm, d0, d1, d2, d3, d4, d5, cb0, cb1, rng, vo
         I(vo1, vss) <+ on * static1;
         I(x, vss) <+ on * static2;
 
-        // DDA1 (pair1 in uA)
-        I(pair1, vss) <+ V(pair1, vss) - 1e6 * dda1_i * tanh((V(vo1, x) - (z0 - x0)) / dda1_vl);
-        I(pair1, vss) <+ dda1_tau * ddt(V(pair1, vss));
+        // DDA1 (pair1 in uA). A negative dda1_tau is a lead, which the extracted cell
+        // gives; it is written on the source, because a negative time constant on
+        // pair1 itself would make the node run away.
+        pair1_source = 1e6 * dda1_i * tanh((V(vo1, x) - (z0 - x0)) / dda1_vl);
+        I(pair1, vss) <+ V(pair1, vss) - pair1_source;
+        if (dda1_tau >= 0.0)
+            I(pair1, vss) <+ dda1_tau * ddt(V(pair1, vss));
+        else
+            I(pair1, vss) <+ dda1_tau * ddt(pair1_source);
         I(ap, vss) <+ -1e-6 * V(pair1, vss) - dda1_i * tanh((V(vo1, ap) - (z0 - ap0)) / dda1_vl);
         I(ap, vss) <+ dda1_g * (V(ap, vss) - ap0) + dda1_c * ddt(V(ap, vss));
         I(ap, vss) <+ ((1.0 - br) * g_ap + br * g_ap_high) * (V(ap, vss) - ap0)
