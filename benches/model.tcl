@@ -9,10 +9,11 @@ set rng 0
 lassign [model::window $rng] start stop
 
 if {[catch {
-    set parameters [model::characterise [file join $work blocks] $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $vdd]
-    set card [model::card $parameters siaquad_card]
+    lassign [model::cached_card [file join $work blocks] $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $vdd] \
+        card folder
     set handle [open [file join $work siaquad_$env(SIGNOFF_CORNER).mod] w]
     puts $handle "* Siaquad model card at $env(SIGNOFF_CORNER), written by benches/model.tcl"
+    puts $handle "* blocks characterised in $folder"
     puts -nonewline $handle $card
     close $handle
 

@@ -66,10 +66,11 @@ proc coarse {card rng} {
 
 if {[catch {
     file mkdir $output
-    set parameters [model::characterise [file join $work blocks] $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $vdd]
-    set card [model::card $parameters siaquad_card]
+    lassign [model::cached_card [file join $work blocks] $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $vdd] \
+        card folder
     set handle [open [file join $output siaquad_$corner.mod] w]
     puts $handle "* Siaquad model card at $corner, written by benches/model_runs.tcl"
+    puts $handle "* blocks characterised in $folder"
     puts -nonewline $handle $card
     close $handle
 

@@ -14,22 +14,22 @@ xenn enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 xcf TOP VSS sky130_fd_pr__cap_mim_m3_1 w=51.1 l=51.1
 
 * coarse units: C_U on CB0, 2 C_U on CB1
-* C_U (0.80 pF) is sized against what the loop sees on the node at setting 0: the
-* fixed MIM and about 0.9 pF that does not switch (pins, gates, wire and the OTAs'
+* C_U (0.82 pF) is sized against what the loop sees on the node at setting 0: the
+* fixed MIM and about 1 pF that does not switch (pins, gates, wire and the OTAs'
 * lag). The fixed load does not follow the MIM corner, so the steps are largest at
-* slow and least at fast: the bank bench reads 10.0% to 12.8% at slow and 9.5% to
-* 12.1% at fast, a span of 1.356 at fast. 20 um a side gave 13.2% at slow.
-xcu1 TOP bu1 sky130_fd_pr__cap_mim_m3_1 w=19.7 l=19.7
-xcu2a TOP bu2 sky130_fd_pr__cap_mim_m3_1 w=19.7 l=19.7
-xcu2b TOP bu2 sky130_fd_pr__cap_mim_m3_1 w=19.7 l=19.7
+* slow and least at fast. With the drawn VDDDA the bank bench reads at most 12.8%
+* at slow and a span of 1.359 at fast; 19.7 um a side left the span at 1.348.
+xcu1 TOP bu1 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcu2a TOP bu2 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcu2b TOP bu2 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * 1.00 MHz copy: fixed part plus the load that does not switch, and the same units
 * The fixed part (6.18 pF) puts RNG high at 0.499 to 0.502 of RNG low at code 32 at
 * tt over the four settings.
 xrf TOP brf sky130_fd_pr__cap_mim_m3_1 w=55.4 l=55.4
-xru1 TOP bru1 sky130_fd_pr__cap_mim_m3_1 w=19.7 l=19.7
-xru2a TOP bru2 sky130_fd_pr__cap_mim_m3_1 w=19.7 l=19.7
-xru2b TOP bru2 sky130_fd_pr__cap_mim_m3_1 w=19.7 l=19.7
+xru1 TOP bru1 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xru2a TOP bru2 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xru2b TOP bru2 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * switch gates: select bit or not EN
 * NOR2 then inverter for the plain bits

@@ -265,4 +265,55 @@ test slot-none {no limit takes no token} -body {
     with_slots 0 {model::take_slot}
 } -result {}
 
+
+# a header and a netlist for the card's digest, in a folder of their own
+proc card_inputs {netlist_text} {
+    set folder [makeDirectory card_inputs]
+    set header [file join $folder header.spice]
+    set netlist [file join $folder netlist.spice]
+    set handle [open $header w]
+    puts $handle "* run at tt\n.temp 27\n.param vdd=1.8"
+    close $handle
+    set handle [open $netlist w]
+    puts -nonewline $handle $netlist_text
+    close $handle
+    return [list $header $netlist]
+}
+
+test card-digest-comments {comment lines leave the digest alone, a device or the supply moves it} -body {
+    lassign [card_inputs "* The cells of bench trim\nr1 a b 1k\n"] header netlist
+    set first [model::card_digest $header $netlist 1.8]
+    lassign [card_inputs "* The cells of bench model\nr1 a b 1k\n"] header netlist
+    set renamed [model::card_digest $header $netlist 1.8]
+    set supply [model::card_digest $header $netlist 1.71]
+    lassign [card_inputs "* The cells of bench model\nr1 a b 2k\n"] header netlist
+    set changed [model::card_digest $header $netlist 1.8]
+    list [expr {$first eq $renamed}] [expr {$first ne $supply}] [expr {$first ne $changed}] [string length $first]
+} -cleanup {
+    removeDirectory card_inputs
+} -result {1 1 1 64}
+
+test card-cached {a kept card is returned with the folder that made it, and nothing runs} -body {
+    lassign [card_inputs "* card-cached test netlist\nr1 a b 3.3k\n"] header netlist
+    set path [file join $model::root build cards [model::card_digest $header $netlist 1.8].mod]
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts $handle "* /somewhere/blocks"
+    puts -nonewline $handle ".model siaquad_card siaquad (\n+ r = 1\n+ )\n"
+    close $handle
+    lassign [model::cached_card [makeDirectory card_work] $header $netlist 1.8] card folder
+    list $folder [llength [split [string trim $card] \n]] $model::runs
+} -cleanup {
+    file delete $path
+    removeDirectory card_inputs
+    removeDirectory card_work
+} -result {/somewhere/blocks 3 0}
+
+test card-digest-missing {a missing input fails} -body {
+    lassign [card_inputs "r1 a b 1k\n"] header netlist
+    model::card_digest $header [file join [file dirname $netlist] absent.spice] 1.8
+} -cleanup {
+    removeDirectory card_inputs
+} -returnCodes error -match glob -result {couldn't open *absent.spice*}
+
 cleanupTests

@@ -4,7 +4,7 @@ package require model
 
 lassign $argv work header netlist vdd path
 if {[catch {
-    set card [model::card [model::characterise $work $header $netlist $vdd] siaquad_card]
+    lassign [model::cached_card $work $header $netlist $vdd] card folder
     set handle [open $path w]
     puts -nonewline $handle $card
     close $handle

@@ -872,6 +872,74 @@ proc model::pole {re im} {
     return [list $gain $tau]
 }
 
+# The card of one circuit at one corner, characterised once for all the benches.
+# The trim and the model bench run the same blocks at the same corner, so the first
+# to ask characterises into its own work folder and keeps the card in build/cards
+# under a digest of every input (header, netlist without comments, the top level,
+# the DAC, this file and the supply); the others wait for it. Returns {card folder},
+# folder being where the blocks ran.
+proc model::card_digest {header netlist vdd} {
+    variable root
+    set text {}
+    foreach path [list $header $netlist [file join $root cells siaquad.spice] \
+            [file join $root cells dac.spice] [file join $root scripts model model.tcl]] {
+        set handle [open $path r]
+        foreach line [split [string trim [read $handle]] \n] {
+            if {![regexp {^\s*\*} $line]} {
+                append text $line \n
+            }
+        }
+        close $handle
+        append text "\f\n"
+    }
+    append text "vdd $vdd\n"
+    return [lindex [exec sha256sum << $text] 0]
+}
+
+proc model::cached_card {work header netlist vdd} {
+    variable root
+    set digest [card_digest $header $netlist $vdd]
+    set cards [file join $root build cards]
+    file mkdir $cards
+    set path [file join $cards $digest.mod]
+    set lock [file join $cards $digest.lock]
+    while 1 {
+        if {[file exists $path]} {
+            set handle [open $path r]
+            set folder [gets $handle]
+            set card [read $handle]
+            close $handle
+            return [list $card [string range $folder 2 end]]
+        }
+        if {![catch {open $lock {WRONLY CREAT EXCL}} handle]} {
+            puts $handle [pid]
+            close $handle
+            break
+        }
+        # a lock left by a bench that has exited is taken back
+        if {![catch {open $lock r} handle]} {
+            set owner [string trim [read $handle]]
+            close $handle
+            if {$owner ne {} && ![running $owner]} {
+                catch {file delete $lock}
+                continue
+            }
+        }
+        after 1000
+    }
+    if {[catch {card [characterise $work $header $netlist $vdd] siaquad_card} card options]} {
+        file delete $lock
+        return -options $options $card
+    }
+    set handle [open $path.[pid] w]
+    puts $handle "* $work"
+    puts -nonewline $handle $card
+    close $handle
+    file rename -force $path.[pid] $path
+    file delete $lock
+    return [list $card $work]
+}
+
 # Characterise every block at one corner; returns the model's parameters as a dict
 proc model::characterise {work header netlist vdd} {
     variable amplitude_ota1
