@@ -169,10 +169,12 @@ proc model::write_run {folder text} {
     close $handle
 }
 
-proc model::start {folder {stop 0}} {
+# Transistor and block runs take a token. A model run needs a few MB and about a
+# second, and waiting for a token behind transistor runs took minutes of the trim.
+proc model::start {folder {stop 0} {pooled 1}} {
     variable active
     variable runs
-    set token [take_slot]
+    set token [expr {$pooled ? [take_slot] : {}}]
     incr runs
     # ngspice's notes go to their own file, so that they never split a printed line
     set channel [open "|sh -c {cd $folder && exec ngspice -b run.sp > run.log 2> run.err}" r]
@@ -1391,7 +1393,7 @@ proc model::model_run {folder card vdd code stop {tm 0} {step 2n} {cb 1} {rng 0}
     append text ".tran $step $stop\n.control\npre_osdi $osdi\nset wr_singlescale\nset wr_vecnames\n"
     append text "save v(vo1) v(vo2)\nrun\nwrdata wave.txt v(vo1) v(vo2)\n.endc\n.end\n"
     write_run $folder $text
-    return [start $folder $stop]
+    return [start $folder $stop 0]
 }
 
 proc model::transistor_run {folder header netlist code stop {signals v(vo1)} {tm 0} {cb 1} {rng 0} {step 2n}} {

@@ -13,9 +13,10 @@ block holds OTA2's input swing, and in test mode a comparator and a
 divide-by-16 counter bring the frequency out on FOUT. Every block is
 transistors on the PDK's devices, and a Verilog-A model whose every
 coefficient is measured on the blocks serves the code sweeps and the
-production trim. The DAC unit array is drawn in Magic from the PDK's device
-generators, and its extracted netlist (capacitance only) stands in for its
-schematic in every oscillator bench.
+production trim. The DAC unit array and the VDDDA are drawn in Magic from the
+PDK's device generators, and their extracted netlists (capacitance only) stand
+in for their schematics in every oscillator bench, in both VDDDA instances and
+in both ranges.
 
 ```
         D[5:0] --> DAC --> I_B1 -------------+    0.375 I_B1 + amplitude loop
@@ -99,14 +100,25 @@ noise is an estimate from .noise on the opened loop and Leeson's relation
 (datasheet, section Phase noise).
 
 The drawn array has zero DRC errors in the KLayout deck and in Magic's full
-rules, and matches its schematic in LVS. It takes 5883 um². Five planted
-faults are caught: the swapped DDA2 inputs by the oscillates_tt row, the DAC's
-MSB steering pair with its gates swapped by the dac_monotonic row and by the
-model's own range check, the copy's bank switch driven from a coarse bit by the
-bank bench, a B4 unit strapped to the B3 bus by LVS, and a divider that leaves
-reset on the first clock edge by the logic bench.
+rules, and matches its schematic in LVS. It takes 5883 um².
+
+The VDDDA is drawn once and used by both instances: the OTA input pair in
+common centroid (A B B A) with a dummy at each end, each DDA pair interdigitated
+in its own n-well on its tail, the two DDA pairs side by side, the mirrors and
+tails as unit groups, the cascodes in their own wells, tap rings round every
+group, and a 0.2 pF MIM from W to VSS that sets the output pole. It has zero
+DRC errors, matches its schematic in LVS, and takes 61.07 x 88.40 um, 5399 um²
+(`signoff run signoff/vddda.toml`, SIGNOFF PASS in the run above).
+
+Six planted faults are caught: the swapped DDA2 inputs by the oscillates_tt
+row, the DAC's MSB steering pair with its gates swapped by the dac_monotonic
+row and by the model's own range check, the copy's bank switch driven from a
+coarse bit by the bank bench, a B4 unit strapped to the B3 bus by LVS, a
+divider that leaves reset on the first clock edge by the logic bench, and the
+VDDDA's OTA pair laid out A B A B by LVS.
 
 ![DAC unit array](doc/dac_array_layout.png)
+![VDDDA](doc/vddda_layout.png)
 
 The start-up time is taken from the EN edge to the end of the first cycle from
 which on every cycle of both outputs swings at least 90% of its settled
@@ -139,8 +151,12 @@ the pending list in signoff/pending.
 
 The benches that start ngspice themselves (trim, model, ends and the model
 targets below) share one pool of run tokens in build/slots, one a core, so
-that the three corners running side by side stay within the machine's memory.
-`MODEL_JOBS=N` sets another count (0 for no limit).
+that the transistor and block runs of the three corners running side by side
+stay within the machine's memory. Model runs, about a second each, take no
+token. `MODEL_JOBS=N` sets another count (0 for no limit). The trim and the
+model bench characterise the blocks once for each circuit and corner and keep
+the card in build/cards, under a digest of the netlist, the corner's header
+and the characterisation script.
 
 Other targets, each outside CI:
 
@@ -154,7 +170,8 @@ Other targets, each outside CI:
 | `make model-compare CORNER=tt` | the model against transistor runs at other codes, the outer bank settings and the 1.00 MHz range, into build/model/compare_CORNER.txt |
 | `make phase-noise CORNER=tt` | the phase-noise estimate of the opened loop |
 | `make logic`, `make flow` | the divider's Icarus benches, and its OpenROAD flow with the slack at slow and fast |
-| `make layout`, `make layout-png` | the DAC unit array in Magic, and its picture |
+| `make layout`, `make layout-png` | the DAC unit array and the VDDDA in Magic, and their pictures |
+| `make offset` | OTA2's input imbalance over 30 mismatch seeds at tt, the whole oscillator's operating point with the cells that signoff/siaquad.toml lists |
 | `make crossings JOBS=4` | the block benches at the crossings of the specification's ranges, into build/crossings.rst |
 | `make plots` | the datasheet's plots from recorded runs (the osc and dac benches, the model's sweep and spectrum) |
 
@@ -171,11 +188,11 @@ Other targets, each outside CI:
 | scripts/model/ | the block characterisation behind the model's card, and the model and transistor runs |
 | scripts/ | divider synthesis and netlist scripts, the `wave` Tcl package |
 | benches/ | ngspice decks, their Tcl post-processing, the model bench, the trim, the logic bench and the flow script |
-| layout/dac_array.tcl | Magic script that draws the DAC unit array |
+| layout/dac_array.tcl, layout/vddda.tcl | Magic scripts that draw the DAC unit array and the VDDDA |
 | scripts/crossings.tcl | crossing runs outside CI, with their list in scripts/crossings.txt |
 | tests/ | tcltest cases of the `wave` and `model` packages, the plot script and the divider netlist script, and the planted faults |
-| signoff/ | sign-off configurations (siaquad.toml, dac_array.toml), the locked limits and the pending list |
-| doc/ | datasheet, design review, design notes, and the datasheet's plots with the scripts that draw them (doc/plots/, doc/dac_array_layout.py) |
+| signoff/ | sign-off configurations (siaquad.toml, dac_array.toml, vddda.toml), the locked limits and the pending list |
+| doc/ | datasheet, design review, design notes, and the datasheet's plots with the scripts that draw them (doc/plots/, doc/layout_png.py for the layout pictures) |
 
 ## Pins
 
