@@ -32,7 +32,7 @@ if {[catch {
         dict set transistors $code [model::transistor_run [file join $work transistor_code$code] \
             $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $code $stop v(vo1) 0 $cb $rng]
     }
-    set middle [model::model_run [file join $work model_code32] $card $vdd 32 $stop 0 2n $cb $rng]
+    set middle [model::model_run [file join $work model_code32] $card $vdd 32 $stop 0 {} $cb $rng]
     set model_records [dict create 32 [model::finish $middle wave.txt]]
     foreach code {0 63} {
         dict set model_records $code [wave::read_table [file join $work coarse cb${cb}_code$code wave.txt]]

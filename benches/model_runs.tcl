@@ -18,9 +18,9 @@ set width 8
 # Sweep runs in each range: {first last time_step}, whole cycles counted from first.
 # The 1.00 MHz range runs twice as long at twice the step, so its lowest frequency
 # (0.59 MHz at slow, CB 3, code 0) still counts 18 cycles.
-set sweep_ranges [dict create 0 [list $start $stop 2n] 1 [list 30e-6 62e-6 4n]]
+set sweep_ranges [dict create 0 [list $start $stop [model::time_step 0]] 1 [list 30e-6 62e-6 [model::time_step 1]]]
 
-proc run_codes {codes card stop {cb 1} {rng 0} {time_step 2n}} {
+proc run_codes {codes card stop {cb 1} {rng 0} {time_step {}}} {
     global work vdd width
     set records {}
     while {[llength $codes] > 0} {
@@ -200,7 +200,7 @@ if {[catch {
                 set name cb${cb}_rng${rng}_code$code
                 dict set transistors $point [model::transistor_run [file join $work transistor_$name] \
                     $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $code $last v(vo1) 0 $cb $rng]
-                dict set models $point [model::model_run [file join $work model_$name] $card $vdd $code $last 0 2n $cb $rng]
+                dict set models $point [model::model_run [file join $work model_$name] $card $vdd $code $last 0 {} $cb $rng]
             }
             set path [file join $output compare_$corner.txt]
             set handle [open $path w]

@@ -2,7 +2,8 @@ Siaquad oscillator at code 32, TM off
 .param code=32 tm=0 cb=1 rng=0
 .include benches/harness.inc
 
-.tran 2n 31u
+* 4 ns bounds the step, as the trim's runs do
+.tran 4n 31u
 .control
 set wr_singlescale
 set wr_vecnames

@@ -18,8 +18,8 @@ set enable 1e-6
 # count whole cycles from start, the rows' figures from settled. The 1.00 MHz
 # range runs twice as long at twice the step.
 set ranges {
-    0 {target 2.0e6 step 2n start 15e-6 settled 20e-6 stop 31e-6 short 18e-6 suffix ""}
-    1 {target 1.0e6 step 4n start 26e-6 settled 30e-6 stop 50e-6 short 36e-6 suffix _1m}
+    0 {target 2.0e6 start 15e-6 settled 20e-6 stop 31e-6 short 18e-6 suffix ""}
+    1 {target 1.0e6 start 26e-6 settled 30e-6 stop 50e-6 short 36e-6 suffix _1m}
 }
 set transistor_runs 0
 
@@ -71,7 +71,7 @@ proc model_frequencies {key range setting codes} {
     set channels {}
     foreach code $codes {
         dict set channels $code [model::model_run [file join $work $key r$range model_cb${setting}_code$code] \
-            [dict get $cards $key] $vdd $code [range_value $range stop] 0 [range_value $range step] $setting $range]
+            [dict get $cards $key] $vdd $code [range_value $range stop] 0 {} $setting $range]
     }
     set result {}
     dict for {code channel} $channels {
@@ -120,7 +120,7 @@ proc transistor_start {runs} {
         set signals [expr {$length eq "stop" ? "v(vo1) v(vo2)" : "v(vo1)"}]
         set folder [file join $work $key r$range transistor_cb${setting}_code${code}_$length]
         set channel [model::transistor_run $folder [dict get $headers $key] $env(SIGNOFF_NETLIST) \
-            $code [range_value $range $length] $signals 0 $setting $range [range_value $range step]]
+            $code [range_value $range $length] $signals 0 $setting $range]
         dict set started $run [list $channel $folder]
     }
     return $started

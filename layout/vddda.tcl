@@ -138,6 +138,14 @@ proc vriser {x y} {
     via2 $x [expr {$y + 0.6}]
 }
 
+# metal2 from a device's strip up to the same strip of the device above it
+proc link {lower upper side} {
+    set x [strip $lower $side]
+    vline $x [expr {[top $lower] - 1}] [expr {[bottom $upper] + 1}]
+    via1 $x [expr {[top $lower] - 1}]
+    via1 $x [expr {[bottom $upper] + 1}]
+}
+
 # via stack from a ring edge up to a rail
 proc to_rail {x y} {riser $x $y [expr {$x + 0.5}]}
 
@@ -238,12 +246,8 @@ pad_tie dummy_op2 1
 vstrap $strap_tail $pair_tail $bias_tail [list $pair_tail $bias_tail]
 
 # mirror, cascodes and their nets
-vline [strip XNPD -1] [expr {[top XNPD] - 1}] [expr {[bottom XNPDC] + 1}]
-via1 [strip XNPD -1] [expr {[top XNPD] - 1}]
-via1 [strip XNPD -1] [expr {[bottom XNPDC] + 1}]
-vline [strip XNPO 1] [expr {[top XNPO] - 1}] [expr {[bottom XNPC] + 1}]
-via1 [strip XNPO 1] [expr {[top XNPO] - 1}]
-via1 [strip XNPO 1] [expr {[bottom XNPC] + 1}]
+link XNPD XNPDC -1
+link XNPO XNPC 1
 riser [strip XNPDC 1] [expr {$row3 - 2}] $strap_drain
 riser [strip XNPC -1] [expr {$row3 - 2}] $strap_z
 via1_pad [at XNPD x] [pad XNPD 1]
@@ -466,12 +470,8 @@ hline $pair_z $strap_z $strap_z_dda
 vstrap $strap_z_dda $pair_z $dda_high [list $pair_z $dda_high]
 
 # fold sinks, their reference and the cascodes
-vline [strip XDSA -1] [expr {[top XDSA] - 1}] [expr {[bottom XDCA] + 1}]
-via1 [strip XDSA -1] [expr {[top XDSA] - 1}]
-via1 [strip XDSA -1] [expr {[bottom XDCA] + 1}]
-vline [strip XDSB 1] [expr {[top XDSB] - 1}] [expr {[bottom XDCB] + 1}]
-via1 [strip XDSB 1] [expr {[top XDSB] - 1}]
-via1 [strip XDSB 1] [expr {[bottom XDCB] + 1}]
+link XDSA XDCA -1
+link XDSB XDCB 1
 riser [strip XDCA -1] [expr {$row3 + 2.5}] $strap_fold_a
 riser [strip XDCB 1] [expr {$row3 + 2.5}] $strap_fold_b
 vstrap $strap_fold_a [expr {$row3 + 2.5}] $dda_fold_a [list [expr {$row3 + 2.5}] $dda_fold_a]

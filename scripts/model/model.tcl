@@ -16,6 +16,10 @@ namespace eval model {
     # (whole cycles counted from the first time, the record ending at the second)
     variable range_frequencies {2.0e6 1.0e6}
     variable windows {{15e-6 18e-6} {30e-6 36e-6}}
+    # The oscillator runs' largest time step in each range, 125 points a cycle.
+    # ngspice holds every step at this bound, so it sets a run's time; 2 ns read
+    # the same figures within 0.02% of frequency (design notes, CI time).
+    variable time_steps {4n 8n}
     # differential amplitudes that the compression is fitted at: OTA1 and DDA1's
     # pairs see x - z1, OTA2 sees x - ap, about twice as much
     variable amplitude_ota1 0.1
@@ -1384,8 +1388,16 @@ proc model::harness {} {
     return [join $lines \n]
 }
 
-proc model::model_run {folder card vdd code stop {tm 0} {step 2n} {cb 1} {rng 0}} {
+proc model::time_step {rng} {
+    variable time_steps
+    return [lindex $time_steps $rng]
+}
+
+proc model::model_run {folder card vdd code stop {tm 0} {step {}} {cb 1} {rng 0}} {
     variable osdi
+    if {$step eq {}} {
+        set step [time_step $rng]
+    }
     if {![file exists $osdi]} {
         error "model: $osdi is not built (make model)"
     }
@@ -1396,8 +1408,11 @@ proc model::model_run {folder card vdd code stop {tm 0} {step 2n} {cb 1} {rng 0}
     return [start $folder $stop 0]
 }
 
-proc model::transistor_run {folder header netlist code stop {signals v(vo1)} {tm 0} {cb 1} {rng 0} {step 2n}} {
+proc model::transistor_run {folder header netlist code stop {signals v(vo1)} {tm 0} {cb 1} {rng 0} {step {}}} {
     variable root
+    if {$step eq {}} {
+        set step [time_step $rng]
+    }
     set text "Siaquad at code $code\n.include $header\n.include $netlist\n.param code=$code tm=$tm cb=$cb rng=$rng\n"
     append text ".include [file join $root benches harness.inc]\n.tran $step $stop\n"
     append text ".control\nset wr_singlescale\nset wr_vecnames\nsave $signals\nrun\nwrdata wave.txt $signals\n.endc\n.end\n"
@@ -1443,7 +1458,7 @@ proc model::coarse_setting {work card vdd rng} {
     set channels {}
     foreach cb {0 1 2 3} {
         foreach code {0 63} {
-            dict set channels $cb $code [model_run [file join $work cb${cb}_code$code] $card $vdd $code $stop 0 2n $cb $rng]
+            dict set channels $cb $code [model_run [file join $work cb${cb}_code$code] $card $vdd $code $stop 0 {} $cb $rng]
         }
     }
     set frequencies {}
