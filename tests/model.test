@@ -261,6 +261,35 @@ test slot-stale {a token whose run has exited is taken back} -body {
     }
 } -result 0
 
+test slot-queue-stale {a ticket left by a bench that has exited does not hold the queue} -body {
+    with_slots 1 {
+        set pipe [open "|true" r]
+        set gone [pid $pipe]
+        close $pipe
+        file mkdir [file join $model::slots queue]
+        makeFile {} 00000000000000000001-$gone-1 [file join $model::slots queue]
+        list [file tail [model::take_slot]] [glob -nocomplain -tails -directory [file join $model::slots queue] *]
+    }
+} -result {0 {}}
+
+test slot-queue-order {a live bench that asked first is served first} -body {
+    with_slots 1 {
+        set queue [file join $model::slots queue]
+        file mkdir $queue
+        # a waiting bench: a tclsh that leaves the queue after a second
+        set pipe [open "|tclsh" r+]
+        set ahead [file join $queue 00000000000000000001-[pid $pipe]-1]
+        close [open $ahead w]
+        puts $pipe "after 1000; file delete {$ahead}; exit"
+        flush $pipe
+        set start [clock milliseconds]
+        set token [model::take_slot]
+        set waited [expr {[clock milliseconds] - $start}]
+        catch {close $pipe}
+        list [file tail $token] [expr {$waited >= 900}]
+    }
+} -result {0 1}
+
 test slot-none {no limit takes no token} -body {
     with_slots 0 {model::take_slot}
 } -result {}

@@ -61,6 +61,7 @@ namespace eval model {
         set jobs [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc]
     }
     variable slots [file join $root build slots]
+    variable tickets 0
 }
 
 # netlist text
@@ -217,28 +218,49 @@ proc model::holder {pid} {
 # One of the machine's tokens: a file made only if it is not there, holding the pid
 # of the run (this process's own until the run has started). A token whose process
 # has exited is taken back. Returns the token's path, or {} with no limit.
+# Waiters queue in slots/queue in the order they asked, and only the first may take
+# a token. Without the queue a bench that starts its runs one at a time lost every
+# freed token to the benches with many waiting runs, and the ends bench waited
+# seven minutes for one.
 proc model::take_slot {} {
     variable jobs
     variable slots
+    variable tickets
     if {$jobs == 0} {
         return {}
     }
-    file mkdir $slots
+    set queue [file join $slots queue]
+    file mkdir $queue
+    set ticket [file join $queue [format %020d-%d-%d [clock microseconds] [pid] [incr tickets]]]
+    close [open $ticket w]
     while 1 {
-        for {set slot 0} {$slot < $jobs} {incr slot} {
-            set token [file join $slots $slot]
-            if {![catch {open $token {WRONLY CREAT EXCL}} handle]} {
-                puts $handle [pid]
+        set first {}
+        foreach name [lsort [glob -nocomplain -tails -directory $queue *]] {
+            set owner [lindex [split $name -] 1]
+            if {$owner == [pid] || [holder $owner]} {
+                set first [file join $queue $name]
+                break
+            }
+            # a bench that has exited leaves its ticket behind
+            catch {file delete [file join $queue $name]}
+        }
+        if {$first eq $ticket} {
+            for {set slot 0} {$slot < $jobs} {incr slot} {
+                set token [file join $slots $slot]
+                if {![catch {open $token {WRONLY CREAT EXCL}} handle]} {
+                    puts $handle [pid]
+                    close $handle
+                    file delete $ticket
+                    return $token
+                }
+                if {[catch {open $token r} handle]} {
+                    continue
+                }
+                set owner [string trim [read $handle]]
                 close $handle
-                return $token
-            }
-            if {[catch {open $token r} handle]} {
-                continue
-            }
-            set owner [string trim [read $handle]]
-            close $handle
-            if {$owner ne {} && ![holder $owner]} {
-                catch {file delete $token}
+                if {$owner ne {} && ![holder $owner]} {
+                    catch {file delete $token}
+                }
             }
         }
         after 250

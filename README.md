@@ -35,52 +35,54 @@ trim only holds the frequency.
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` on commit 91ebed2
-with an empty HOME on 8 cores (1423 s). `signoff run signoff/siaquad.toml`
-ended in SIGNOFF PASS and `signoff run signoff/dac_array.toml` in SIGNOFF
-PASS. Every oscillator figure comes from the schematic with the extracted DAC
-unit array: the VDDDAs, the bias block, the capacitor banks and the comparator
-as transistor subcircuits, the divider as synthesised PDK cells, and the drawn array
-extracted with its capacitances. The model's figures come from the Verilog-A
+The figures below come from one clean-clone run of `.ci/run` on commit
+74c9422 with an empty HOME on 8 cores (1498 s). `signoff run
+signoff/siaquad.toml`, `signoff run signoff/dac_array.toml` and `signoff run
+signoff/vddda.toml` each ended in SIGNOFF PASS. Every oscillator figure comes
+from transistors with both VDDDA instances and the DAC unit array drawn and
+extracted with their capacitances. The bias block, the capacitor banks and
+the comparator are transistor subcircuits with estimated wire loads, and the
+divider is synthesised PDK cells. The model's figures come from the Verilog-A
 model with its card characterised in the same run. The trimmed rows are at the
 setting and code that the trim bench kept at that corner in each range, and
 the range rows at the setting that the ends bench kept by the same rule.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Frequency after trim (MHz) | 1.97 to 2.03 | 2.002 | 1.996 | 1.997 |
-| Kept setting and code |  | CB 1, 15 | CB 0, 20 | CB 3, 21 |
-| Step to the neighbouring codes (%) | at most 1.0 | 0.74 | 0.70 | 0.58 |
-| Quadrature phase error after trim (deg) | -3 to 3 | -0.03 | -0.08 | -0.32 |
-| THD of Vo1 / Vo2 after trim (%) | at most 4 | 0.66 / 1.98 | 0.97 / 2.81 | 0.49 / 1.84 |
-| Start-up / settling from EN (us) | at most 15 | 1.84 / 6.71 | 1.92 / 6.19 | 1.66 / 5.84 |
-| Frequency after trim, 1.00 MHz range (MHz) | 0.985 to 1.015 | 0.998 | 0.997 | 1.003 |
-| Kept setting and code, 1.00 MHz range |  | CB 1, 13 | CB 0, 19 | CB 3, 18 |
-| Step to the neighbouring codes, 1.00 MHz range (%) | at most 1.0 | 0.79 | 0.72 | 0.64 |
-| Quadrature phase error, 1.00 MHz range (deg) | -3 to 3 | -0.46 | -0.45 | -0.75 |
-| THD of Vo1 / Vo2, 1.00 MHz range (%) | at most 4 | 0.58 / 1.91 | 0.85 / 2.50 | 0.40 / 1.79 |
-| Start-up / settling, 1.00 MHz range (us) | at most 15 | 2.71 / 9.05 | 2.81 / 9.20 | 2.43 / 7.56 |
-| Smaller amplitude, 1.00 MHz range (mV) | at least 50 | 72.4 | 68.2 | 76.2 |
-| Ratio of the ranges at the 2.00 MHz trim (reported) |  | 0.5061 | 0.5030 | 0.5113 |
-| Vo1/Vo2 amplitude ratio after trim (stretch) | 0.9 to 1.1 | 1.24 | 1.36 | 1.21 |
-| Drift from a 27 C trim (%, reported) |  | 0 | 2.58 | -3.69 |
-| Frequency at code 0 / 63, kept setting (MHz) | at most 1.80 / at least 2.20 | 1.738 / 2.490 | 1.649 / 2.427 | 1.690 / 2.346 |
-| Smaller amplitude at codes 0 and 63 (mV) | at least 50 | 70.2 | 65.9 | 73.9 |
-| Frequency at code 32, CB 1, untrimmed (MHz) | reported | 2.216 | 1.902 | 2.565 |
-| Smaller amplitude at code 32, CB 1 (mV) | at least 50 | 70.8 | 66.7 | 74.3 |
-| Model against transistors, worst of codes 0, 32, 63 (%) | -2 to 2 | -0.57 | -0.51 | -0.44 |
-| Quadrature phase error at code 32, CB 1 (deg) | -3 to 3 | -0.32 |  |  |
-| Same, 5 mismatch seeds (deg) | -3 to 3 | -0.47 to -0.35 |  |  |
-| THD of Vo1 / Vo2 at code 32, 5 mismatch seeds (%) | at most 4 | 0.47 to 0.98 / 1.70 to 2.98 |  |  |
-| Supply current, code 32, CB 1, TM off (uA) | at most 450 | 370.9 |  |  |
+| Frequency after trim (MHz) | 1.97 to 2.03 | 1.996 | 2.005 | 1.997 |
+| Kept setting and code |  | CB 1, 18 | CB 0, 24 | CB 3, 26 |
+| Step to the neighbouring codes (%) | at most 1.0 | 0.68 | 0.63 | 0.52 |
+| Quadrature phase error after trim (deg) | -3 to 3 | -0.09 | -0.32 | -0.42 |
+| THD of Vo1 / Vo2 after trim (%) | at most 4 | 0.78 / 2.10 | 1.23 / 3.30 | 0.41 / 1.63 |
+| Start-up / settling from EN (us) | at most 15 | 1.83 / 6.72 | 1.91 / 6.27 | 1.65 / 5.84 |
+| Frequency after trim, 1.00 MHz range (MHz) | 0.985 to 1.015 | 1.000 | 1.000 | 0.998 |
+| Kept setting and code, 1.00 MHz range |  | CB 1, 15 | CB 0, 21 | CB 3, 20 |
+| Step to the neighbouring codes, 1.00 MHz range (%) | at most 1.0 | 0.75 | 0.69 | 0.61 |
+| Quadrature phase error, 1.00 MHz range (deg) | -3 to 3 | -0.45 | -0.52 | -0.73 |
+| THD of Vo1 / Vo2, 1.00 MHz range (%) | at most 4 | 0.64 / 1.88 | 0.96 / 2.67 | 0.39 / 1.65 |
+| Start-up / settling, 1.00 MHz range (us) | at most 15 | 2.70 / 9.02 | 2.80 / 9.15 | 2.44 / 7.59 |
+| Smaller amplitude, 1.00 MHz range (mV) | at least 50 | 71.8 | 67.6 | 75.7 |
+| Ratio of the ranges at the 2.00 MHz trim (reported) |  | 0.5117 | 0.5088 | 0.5166 |
+| Vo1/Vo2 amplitude ratio after trim (stretch) | 0.9 to 1.1 | 1.27 | 1.40 | 1.25 |
+| Drift from a 27 C trim (%, reported) |  | 0 | 2.72 | -3.86 |
+| Frequency at code 0 / 63, kept setting (MHz) | at most 1.80 / at least 2.20 | 1.697 / 2.428 | 1.614 / 2.373 | 1.645 / 2.283 |
+| Smaller amplitude at codes 0 and 63 (mV) | at least 50 | 68.6 | 64.1 | 72.5 |
+| Frequency at code 32, CB 1, untrimmed (MHz) | reported | 2.162 | 1.860 | 2.497 |
+| Smaller amplitude at code 32, CB 1 (mV) | at least 50 | 69.5 | 65.5 | 73.0 |
+| Model against transistors, worst of codes 0, 32, 63 (%) | -2 to 2 | -0.82 | -0.82 | -0.63 |
+| Quadrature phase error at code 32, CB 1 (deg) | -3 to 3 | -0.48 |  |  |
+| Same, 5 mismatch seeds (deg) | -3 to 3 | -0.77 to -0.47 |  |  |
+| THD of Vo1 / Vo2 at code 32, 5 mismatch seeds (%) | at most 4 | 0.64 to 1.17 / 1.51 to 3.78 |  |  |
+| Supply current, code 32, CB 1, TM off (uA) | at most 450 | 370.0 |  |  |
 | DAC DNL, 30 mismatch seeds (LSB) | -0.5 to 0.5 | -0.21 to 0.14 |  |  |
 | DAC non-monotonic steps, 30 seeds | 0 | 0 |  |  |
-| Phase margin of OTA1, DDA1, DDA2, worst of codes 0, 32, 63 (deg) | at least 60 | 83.2, 81.2, 70.4 | 84.3, 84.0, 73.9 | 82.2, 77.5, 66.1 |
-| Envelope overshoot after a 10% reference step, worst code (%) | at most 20 | 0.04 | 9.73 | 4.94 |
-| Same, 1.00 MHz range, code 32 (%) | at most 20 | 0.03 | 0.05 | 4.62 |
+| Phase margin of OTA1, DDA1, DDA2, worst of codes 0, 32, 63 (deg) | at least 60 | 82.9, 76.2, 74.2 | 84.0, 80.8, 78.0 | 81.8, 70.0, 68.9 |
+| DDA2 alone in its VO2 connection, VDDDA bench (deg) | at least 60 | 73.0 | 77.2 | 67.3 |
+| Envelope overshoot after a 10% reference step, worst code (%) | at most 20 | 0.03 | 0.02 | 4.60 |
+| Same, 1.00 MHz range, code 32 (%) | at most 20 | 0.04 | 0.03 | 5.55 |
 | 16 x FOUT against Vo1 with TM off (%) | -0.25 to 0.25 | -0.006 | -0.005 | -0.007 |
-| Bank span / largest coarse step (%) | at least 1.35 / at most 13 | 1.364 / 12.31 | 1.376 / 12.81 | 1.355 / 12.09 |
-| Bank switch phase, omega R_on C (mrad) | at most 2 | 1.26 | 1.41 | 1.27 |
+| Bank span / largest coarse step (%) | at least 1.35 / at most 13 | 1.368 / 12.55 | 1.378 / 12.78 | 1.359 / 12.31 |
+| Bank switch phase, omega R_on C (mrad) | at most 2 | 1.30 | 1.45 | 1.31 |
 | Divider bench failures / unknown outputs after reset, Icarus | 0 | 0 / 0 |  |  |
 | Divider DRC and routing violations after the OpenROAD flow | 0 | 0 |  |  |
 | Divider setup / hold slack, worst of slow and fast, 5% derate (ns) | at least 0 | 197.25 / 0.112 |  |  |
@@ -88,14 +90,16 @@ the range rows at the setting that the ends bench kept by the same rule.
 The amplitude ratio is a stretch row: it follows omega R C2, which the trim
 does not hold, and it misses at every corner. Drift from a 27 C trim is a
 reported figure that a receiver sees as IF error; the datasheet says how to
-live with it. The trim made 7, 9 and 10 transistor runs at tt, slow and fast
+live with it. The trim made 7, 10 and 10 transistor runs at tt, slow and fast
 for both ranges, the 27 C trims for the drift and the neighbours of each kept
 code.
 
 Outside CI, every block's shortest bench ran at the ten crossings of the
 specification's ranges with no row missed, and the trim bench ran at the four
 crossings at the ends of the spread and where res and cap are low, with every
-trimmed row met (design notes, section Crossings with the bank). The phase
+trimmed row met (design notes, section Crossings with the bank). Those runs
+were made on 94560d6, with the schematic VDDDA and units of 19.7 um, and have
+not been repeated on the drawn cell. The phase
 noise is an estimate from .noise on the opened loop and Leeson's relation
 (datasheet, section Phase noise).
 
@@ -108,7 +112,12 @@ in its own n-well on its tail, the two DDA pairs side by side, the mirrors and
 tails as unit groups, the cascodes in their own wells, tap rings round every
 group, and a 0.2 pF MIM from W to VSS that sets the output pole. It has zero
 DRC errors, matches its schematic in LVS, and takes 61.07 x 88.40 um, 5399 um²
-(`signoff run signoff/vddda.toml`, SIGNOFF PASS in the run above).
+(`signoff run signoff/vddda.toml`, SIGNOFF PASS in the run above). Over 30
+mismatch seeds at tt, OTA2's input imbalance on the drawn cell has a mean of
+-4.3 mV and a sigma of 8.8 mV, 30.8 mV at 3 sigma with the mean, against the
+20 mV budget of the Siaquad architecture (`make offset` on b4517ae, outside
+CI). It is on
+the pending list.
 
 Six planted faults are caught: the swapped DDA2 inputs by the oscillates_tt
 row, the DAC's MSB steering pair with its gates swapped by the dac_monotonic
@@ -152,8 +161,8 @@ the pending list in signoff/pending.
 The benches that start ngspice themselves (trim, model, ends and the model
 targets below) share one pool of run tokens in build/slots, one a core, so
 that the transistor and block runs of the three corners running side by side
-stay within the machine's memory. Model runs, about a second each, take no
-token. `MODEL_JOBS=N` sets another count (0 for no limit). The trim and the
+stay within the machine's memory. The runs take tokens in the order they ask
+for them. Model runs, about a second each, take no token. `MODEL_JOBS=N` sets another count (0 for no limit). The trim and the
 model bench characterise the blocks once for each circuit and corner and keep
 the card in build/cards, under a digest of the netlist, the corner's header
 and the characterisation script.
