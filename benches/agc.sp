@@ -10,7 +10,7 @@ Siaquad amplitude loop: reference step at codes 0, 32 and 63, and at code 32 in 
 .param istep=210n tstep=20u
 istep xdut.vdc xdut.vdca pwl(0 0 {tstep} 0 {tstep+0.2u} {istep})
 
-.tran 2n 34u
+.tran 4n 34u
 .control
 set wr_singlescale
 set wr_vecnames
@@ -31,7 +31,7 @@ alterparam code=32
 alterparam rng=1
 alterparam tstep=24u
 reset
-tran 4n 38u
+tran 8n 38u
 wrdata agc_1m.txt v(vo2) v(xdut.vdc) v(xdut.vdca)
 .endc
 .end

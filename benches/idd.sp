@@ -3,7 +3,7 @@ Siaquad supply current at code 32, TM off
 .include benches/harness.inc
 
 * mean over whole cycles of the settled oscillator
-.tran 2n 20u
+.tran 4n 20u
 .control
 save i(vdd)
 run
