@@ -146,10 +146,10 @@ offset: build $(OFFSET_RUNS)
 PLOTS := tclsh doc/plots/plots.tcl
 PLOTS_DIR ?= doc
 OSC_RECORD ?= build/signoff/siaquad/spec/osc/tt/osc.txt
-OSC_LABEL ?= osc bench at tt, code 32, schematic with extracted DAC array
+OSC_LABEL ?= osc bench at tt, code 32, extracted VDDDA and DAC array
 TRIM_DIR ?= build/signoff/siaquad/spec/trim/tt
 TRIM_RECORDS ?= $(TRIM_DIR)/kept.txt $(TRIM_DIR)/kept_1m.txt
-TRIM_LABEL ?= trim bench at tt, kept code in each range, schematic with extracted DAC array
+TRIM_LABEL ?= trim bench at tt, kept code in each range, extracted VDDDA and DAC array
 SPECTRUM_RECORD ?= $(TRIM_RECORDS)
 SPECTRUM_START ?= 20e-6 30e-6
 SPECTRUM_CYCLES ?= 16

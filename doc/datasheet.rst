@@ -24,19 +24,20 @@ and the amplitude ratio VO1/VO2 is k = omega0 R C2, which the trim does not
 hold.
 
 C1 and C2 are two identical capacitor banks of cap_mim_m3_1. Each has a fixed
-part of 5.26 pF, coarse units of 0.80 pF on CB0 and 1.60 pF on CB1, and a copy
+part of 5.26 pF, coarse units of 0.82 pF on CB0 and 1.64 pF on CB1, and a copy
 of that set (6.18 pF fixed and the same units) that RNG adds for the 1.00 MHz
 range. Every switched capacitor has its bottom plate on an nfet to VSS, and
 every switch is on while EN is low. The capacitances are the MIM's at typical.
-A coarse step moves the frequency by 9.5% to 12.8%, and the four settings span
-1.355 to 1.376 times over tt, slow and fast (bank bench, schematic, CI run of
-91ebed2), which takes the spread of gm1/C over process, supply and
+A coarse step moves the frequency by 9.6% to 12.8%, and the four settings span
+1.359 to 1.378 times over tt, slow and fast (bank bench, extracted VDDDA, CI
+run of 914fe19), which takes the spread of gm1/C over process, supply and
 temperature.
 
 A 6-bit binary-weighted current-steering DAC above a base of 27 units sets the
 tail current I_B1 of VDDDA1, and so gm1, for the fine trim. I(63)/I(0) is 90/27
 by design, and f(63)/f(0) at the kept setting is 1.43 at tt, 1.47 at slow and
-1.39 at fast (ends bench, schematic, CI run of 91ebed2). VDDDA2 gets 0.375 I_B1 plus a part
+1.39 at fast (ends bench, extracted VDDDA, CI run of 914fe19). VDDDA2 gets
+0.375 I_B1 plus a part
 steered by an amplitude loop. The loop in the bias block holds OTA2's input
 swing, x - ap = 2 (VO2 - vref), to a reference taken from a resistor divider on
 VDD, with a full-wave averaging detector whose set point does not follow the
@@ -180,8 +181,8 @@ Each die is trimmed once in each range on the tester. The surrounding chip
 holds two trims (CB1, CB0 and D5 to D0 for each range) and applies the one
 that RNG selects. One trim cannot serve both ranges, because the MIM moves with
 process while the load on x and z1 that does not switch does not, so the ratio
-of the ranges at one trim lies between 0.503 and 0.511 rather than at 0.500
-(trim bench, schematic, CI run of 91ebed2).
+of the ranges at one trim lies between 0.509 and 0.517 rather than at 0.500
+(trim bench, extracted VDDDA, CI run of 914fe19).
 
 For each range (RNG low for 2.00 MHz, RNG high for 1.00 MHz):
 
@@ -205,7 +206,7 @@ the search and 2 for the neighbours, 16 in all, or 32 for both ranges.
 
 The specification's frequency rows are taken with TM low. The testmode bench
 holds 16 x FOUT to VO1 within 0.25% in the 2.00 MHz range (-0.006% at tt,
--0.005% at slow and -0.007% at fast in the CI run of 91ebed2). In the
+-0.005% at slow and -0.007% at fast in the CI run of 914fe19). In the
 1.00 MHz range the same check at code 32, CB 1, run once outside CI on
 94560d6, reads -0.002% at tt, -0.002% at slow and -0.003% at fast.
 
@@ -221,10 +222,11 @@ low, which the testmode row allows.
 Characteristics
 ---------------
 
-Every figure below comes from the clean-clone CI run of commit 91ebed2
-(`signoff run signoff/siaquad.toml`, SIGNOFF PASS). Figures marked S come from
-the schematic with the extracted DAC unit array, and M from the Verilog-A
-model with its card from the same run. The trimmed figures are at the setting
+Every figure below comes from the clean-clone CI run of commit 914fe19
+(`signoff run signoff/siaquad.toml`, SIGNOFF PASS). Figures marked E come from
+transistors with both VDDDA instances and the DAC unit array drawn and
+extracted, the other blocks as schematics, and M from the Verilog-A model
+with its card from the same run. The trimmed figures are at the setting
 and code that the trim bench kept at that corner in each range, and the range
 rows at the setting that the ends bench kept by the same coarse rule.
 
@@ -240,226 +242,232 @@ rows at the setting that the ends bench kept by the same coarse rule.
      - fast
    * - Kept setting and code, 2.00 MHz range
      - 
-     - S
-     - CB 1, 15
-     - CB 0, 20
-     - CB 3, 21
+     - E
+     - CB 1, 18
+     - CB 0, 24
+     - CB 3, 26
    * - Frequency after trim (MHz)
      - 1.97 to 2.03
-     - S
-     - 2.002
+     - E
      - 1.996
+     - 2.005
      - 1.997
    * - Step to the neighbouring codes (%)
      - at most 1.0
-     - S
-     - 0.74
-     - 0.70
-     - 0.58
+     - E
+     - 0.68
+     - 0.63
+     - 0.52
    * - Quadrature phase error after trim (deg)
      - -3 to 3
-     - S
-     - -0.03
-     - -0.08
+     - E
+     - -0.09
      - -0.32
+     - -0.42
    * - THD of VO1 after trim (%)
      - at most 4
-     - S
-     - 0.66
-     - 0.97
-     - 0.49
+     - E
+     - 0.78
+     - 1.22
+     - 0.41
    * - THD of VO2 after trim (%)
      - at most 4
-     - S
-     - 1.98
-     - 2.81
-     - 1.84
+     - E
+     - 2.09
+     - 3.30
+     - 1.63
    * - Start-up from EN to 90% amplitude (us)
      - at most 15
-     - S
+     - E
      - 1.84
-     - 1.92
-     - 1.66
+     - 1.91
+     - 1.65
    * - Settling from EN to within 10% (us)
      - at most 15
-     - S
-     - 6.71
-     - 6.19
+     - E
+     - 6.72
+     - 6.27
      - 5.84
    * - VO1/VO2 amplitude ratio after trim
      - 0.9 to 1.1 (stretch)
-     - S
-     - 1.24
-     - 1.36
-     - 1.21
+     - E
+     - 1.27
+     - 1.40
+     - 1.25
    * - Drift with the trim kept at 27 C (%)
      - reported
-     - S
+     - E
      - 0
-     - 2.58
-     - -3.69
+     - 2.72
+     - -3.85
    * - Kept setting and code, 1.00 MHz range
      - 
-     - S
-     - CB 1, 13
-     - CB 0, 19
-     - CB 3, 18
+     - E
+     - CB 1, 15
+     - CB 0, 21
+     - CB 3, 20
    * - Frequency after trim, 1.00 MHz range (MHz)
      - 0.985 to 1.015
-     - S
+     - E
+     - 1.000
+     - 1.000
      - 0.998
-     - 0.997
-     - 1.003
    * - Step to the neighbouring codes, 1.00 MHz range (%)
      - at most 1.0
-     - S
-     - 0.79
-     - 0.72
-     - 0.64
+     - E
+     - 0.75
+     - 0.69
+     - 0.61
    * - Quadrature phase error, 1.00 MHz range (deg)
      - -3 to 3
-     - S
-     - -0.46
+     - E
      - -0.45
-     - -0.75
+     - -0.52
+     - -0.73
    * - THD of VO1, 1.00 MHz range (%)
      - at most 4
-     - S
-     - 0.58
-     - 0.85
-     - 0.40
+     - E
+     - 0.64
+     - 0.95
+     - 0.39
    * - THD of VO2, 1.00 MHz range (%)
      - at most 4
-     - S
-     - 1.91
-     - 2.50
-     - 1.79
+     - E
+     - 1.87
+     - 2.67
+     - 1.64
    * - Start-up, 1.00 MHz range (us)
      - at most 15
-     - S
-     - 2.71
-     - 2.81
-     - 2.43
+     - E
+     - 2.70
+     - 2.80
+     - 2.44
    * - Settling, 1.00 MHz range (us)
      - at most 15
-     - S
-     - 9.05
-     - 9.20
-     - 7.56
+     - E
+     - 9.02
+     - 9.15
+     - 7.59
    * - Smaller amplitude, 1.00 MHz range (mV)
      - at least 50
-     - S
-     - 72.4
-     - 68.2
-     - 76.2
+     - E
+     - 71.8
+     - 67.5
+     - 75.7
    * - Ratio of the ranges at the 2.00 MHz trim
      - reported
-     - S
-     - 0.5061
-     - 0.5030
-     - 0.5113
+     - E
+     - 0.5117
+     - 0.5088
+     - 0.5166
    * - Frequency at code 0, kept setting (MHz)
      - at most 1.80
-     - S
-     - 1.738
-     - 1.649
-     - 1.690
+     - E
+     - 1.697
+     - 1.614
+     - 1.645
    * - Frequency at code 63, kept setting (MHz)
      - at least 2.20
-     - S
-     - 2.490
-     - 2.427
-     - 2.346
+     - E
+     - 2.428
+     - 2.373
+     - 2.283
    * - Smaller amplitude at codes 0 and 63 (mV)
      - at least 50
-     - S
-     - 70.2
-     - 65.9
-     - 73.9
+     - E
+     - 68.5
+     - 64.1
+     - 72.5
    * - Frequency at code 32, CB 1 (MHz)
      - reported
-     - S
-     - 2.216
-     - 1.902
-     - 2.565
+     - E
+     - 2.162
+     - 1.860
+     - 2.496
    * - Smaller amplitude at code 32, CB 1 (mV)
      - at least 50
-     - S
-     - 70.8
-     - 66.7
-     - 74.3
+     - E
+     - 69.5
+     - 65.5
+     - 73.0
    * - Supply current, code 32, CB 1, TM low (uA)
      - at most 450
-     - S
-     - 370.9
+     - E
+     - 370.0
      - 
      - 
    * - Phase error at code 32, 5 mismatch seeds (deg)
      - -3 to 3
-     - S
-     - -0.47 to -0.35
+     - E
+     - -0.77 to -0.47
      - 
      - 
    * - THD of VO1 / VO2 at code 32, 5 mismatch seeds (%)
      - at most 4
-     - S
-     - 0.47 to 0.98 / 1.70 to 2.98
+     - E
+     - 0.64 to 1.17 / 1.50 to 3.78
      - 
      - 
    * - DAC DNL, 30 mismatch seeds (LSB)
      - -0.5 to 0.5
-     - S
+     - E
      - -0.21 to 0.14
      - 
      - 
    * - Phase margin of OTA1, DDA1 and DDA2, worst code (deg)
      - at least 60
-     - S
-     - 83.2, 81.2, 70.4
-     - 84.3, 84.0, 73.9
-     - 82.2, 77.5, 66.1
+     - E
+     - 82.9, 76.2, 74.2
+     - 84.0, 80.8, 78.0
+     - 81.8, 70.0, 68.9
+   * - Phase margin of DDA2 alone in its VO2 connection, VDDDA bench (deg)
+     - at least 60
+     - E
+     - 73.0
+     - 77.2
+     - 67.3
    * - Envelope overshoot after a 10% step, worst code (%)
      - at most 20
-     - S
-     - 0.04
-     - 9.73
-     - 4.94
+     - E
+     - 0.15
+     - 0.10
+     - 4.44
    * - Same, 1.00 MHz range, code 32 (%)
      - at most 20
-     - S
-     - 0.03
-     - 0.05
-     - 4.62
+     - E
+     - 0.02
+     - 0.13
+     - 5.60
    * - 16 x FOUT against VO1 (%)
      - -0.25 to 0.25
-     - S
+     - E
      - -0.006
      - -0.005
      - -0.007
    * - Bank span, highest over lowest setting
      - at least 1.35
-     - S
-     - 1.364
-     - 1.376
-     - 1.355
+     - E
+     - 1.368
+     - 1.378
+     - 1.359
    * - Largest coarse step (%)
      - at most 13
-     - S
+     - E
+     - 12.55
+     - 12.78
      - 12.31
-     - 12.81
-     - 12.09
    * - Switch phase, omega R_on C (mrad)
      - at most 2
-     - S
-     - 1.26
-     - 1.41
-     - 1.27
+     - E
+     - 1.30
+     - 1.45
+     - 1.31
    * - Model against transistors, worst of codes 0, 32, 63 (%)
      - -2 to 2
-     - M, S
-     - -0.57
-     - -0.51
-     - -0.44
+     - M, E
+     - -0.82
+     - -0.82
+     - -0.63
 
 The divider passes its Icarus testbench (0 failures) and reset test (0 unknown
 outputs), and after the OpenROAD flow on sky130hd it has no DRC or routing
@@ -470,8 +478,8 @@ The VO1/VO2 ratio is a stretch goal and is missed at every corner, because it
 follows omega R C2, which the trim does not hold.
 
 The frequency moves with temperature after the trim: a die trimmed at 27 C runs
-2.58% high at -20 C (slow) and 3.69% low at 85 C (fast) in the 2.00 MHz range,
-about 50 to 75 kHz. A low-IF receiver sees that as an error of its IF. Where
+2.72% high at -20 C (slow) and 3.85% low at 85 C (fast) in the 2.00 MHz range,
+about 54 to 77 kHz. A low-IF receiver sees that as an error of its IF. Where
 the channel filter cannot take it, the receiver must either track the IF in
 its own digital part or have the tester's trim repeated by the chip at its
 operating temperature, which takes 16 FOUT measurements a range.
@@ -482,17 +490,16 @@ Waveforms and spectrum
 .. figure:: waveforms.png
 
    VO1 and VO2 over the last cycles of the osc bench record at tt, code 32,
-   CB 1, 2.00 MHz range, TM off, on the schematic with the extracted DAC unit
-   array (CI run of 91ebed2).
+   CB 1, 2.00 MHz range, TM off, with the extracted VDDDA and DAC unit array
+   (CI run of 914fe19).
 
 .. figure:: spectrum.png
 
    Spectra of VO1 and VO2 in dBc from the trim bench's kept transistor
-   records at tt in the CI run of 91ebed2 (schematic with the extracted DAC
-   array): CB 1, code 15 at 2.002 MHz (top) and CB 1, code 13 at 0.998 MHz
-   (bottom), each over 16
-   cycles after 20 us and 30 us with a Hann window. The third harmonic of
-   VO2 is the largest, at -34.9 and -35.4 dBc.
+   records at tt in the CI run of 914fe19 (extracted VDDDA and DAC array):
+   CB 1, code 18 at 1.996 MHz (top) and CB 1, code 15 at 1.000 MHz (bottom),
+   each over 16 cycles after 20 us and 30 us with a Hann window. The third
+   harmonic of VO2 is the largest, at -35.4 and -35.8 dBc.
 
 Start-up and settling
 ---------------------
@@ -500,10 +507,10 @@ Start-up and settling
 .. figure:: settling.png
 
    Swing of each cycle of VO1 and VO2 from EN in the same records (CI run of
-   91ebed2), with the settled swing and 10% either side. Start-up (the first
+   914fe19), with the settled swing and 10% either side. Start-up (the first
    cycle from which every cycle swings at least 90% of the settled swing)
    takes 1.84 us and settling (the swing of both outputs stays within 10% of
-   its settled value) 6.71 us in the 2.00 MHz range, and 2.71 us and 9.05 us
+   its settled value) 6.72 us in the 2.00 MHz range, and 2.70 us and 9.02 us
    in the 1.00 MHz range.
 
 The first cycles swing several times the settled value, because the loop
@@ -518,24 +525,26 @@ Frequency against trim code
 
    Frequency against trim code from the model at tt, slow and fast, for every
    bank setting (CB 0 to 3) in the 2.00 MHz range (left) and the 1.00 MHz
-   range (right), from `make model-sweep` on 94560d6. The heavy curve at each
+   range (right), from `make model-sweep` on 914fe19, with the cards
+   characterised on the extracted VDDDA. The heavy curve at each
    corner is the setting that the coarse rule keeps (CB 0 at slow, CB 1 at
    tt, CB 3 at fast, in both ranges), and the bars mark the limits at codes 0
    and 63 (1.80 and 2.20 MHz, halved in the 1.00 MHz range).
 
-At the kept settings the model gives code 0 at 1.640 to 1.728 MHz and code 63
-at 2.340 to 2.488 MHz, or 0.813 to 0.867 MHz and 1.201 to 1.265 MHz in the
+At the kept settings the model gives code 0 at 1.601 to 1.683 MHz and code 63
+at 2.273 to 2.420 MHz, or 0.804 to 0.854 MHz and 1.180 to 1.247 MHz in the
 1.00 MHz range. The frequency rises with every code at every setting. The
-largest step is 1.24% at tt and 1.15% at fast (at code 1), and the step next to
-the code nearest the target is 0.76% at tt and 0.59% at fast.
+largest step is 1.24% at tt, 1.36% at slow and 1.15% at fast (at code 1), and
+the step next to the code nearest the target is 0.68% at tt, 0.64% at slow and
+0.51% at fast.
 
-DAC linearity and layout
-------------------------
+DAC linearity and layouts
+-------------------------
 
 .. figure:: dac_dnl.png
 
    DNL of the trim DAC on IOUT1 (I_B1) at tt over the dac bench's 30
-   mismatch samples, with the extracted unit array (CI run of 91ebed2). The
+   mismatch samples, with the extracted unit array (CI run of 914fe19). The
    step into each code is compared with the average step from code 0 to
    code 63.
 
@@ -543,6 +552,32 @@ DAC linearity and layout
 
    The drawn DAC unit array, 27 base units and binary groups of 1 to 32
    units in common centroid with a ring of dummies (5883 um²).
+
+.. figure:: vddda_layout.png
+
+   The drawn VDDDA, 61.07 x 88.40 um (5399 um²). The OTA
+   column is on the left: its tail and bias units at the top, the input pair
+   below them and its nfet mirror and cascodes at the bottom. The DDA column
+   is on the right: the tail and bias units at the top, the two input pairs
+   side by side, the fold sinks and cascodes at the bottom, and the pfet
+   mirror with its cascodes at the right edge. The W compensation MIM sits
+   above the pairs.
+
+Both instances of the VDDDA run as this layout's extraction. The OTA pair
+(w=32 l=2 each) is four fingers in common centroid, A B B A, with a dummy at
+each end, in an n-well on its tail. Each DDA pair (w=60 l=0.7 each) is twelve
+fingers interdigitated A B B A A B B A A B B A with a dummy at each end, in an
+n-well on its own tail, and the two pairs sit side by side with the same
+pattern. The dummies are shorted to the neighbouring drain. The tail, diode
+and reference units of each stage are single fingers of one size in a row,
+with the tails of the two DDA pairs alternating around their diode. The nfet
+mirror and the fold sinks share their source diffusion, and their cascodes sit
+above them. The pfet mirror's cascodes each have a well on their source. Tap
+rings enclose every group, and the pairs' wells are ringed by p-taps as
+guards. The ports are labelled on metal at the left and right edges (metal2)
+and on the VDD and VSS rails (metal3) at the top and bottom. The layout
+passes the PDK's KLayout DRC deck and Magic's full rules and matches
+cells/vddda.spice in LVS (`signoff run signoff/vddda.toml`).
 
 The plots are drawn by doc/plots/plots.tcl from recorded runs (`make plots`).
 
@@ -590,12 +625,13 @@ and instantiate it in place of the transistor subcircuit:
    pre_osdi build/model/siaquad.osdi
    .endc
 
-A 31 us transient of the model takes about a second, against about 80 s for
-the transistors.
+A 31 us transient of the model takes about a second, against about 45 s for
+the transistors with the extracted VDDDA, at the benches' 4 ns step bound.
 
-In the CI run of 91ebed2 the model bench compared the model with transistor
-runs of the same netlist at codes 0, 32 and 63, at the setting that the
-coarse rule keeps at each corner in the 2.00 MHz range:
+In the CI run of 914fe19 the model bench compared the model with transistor
+runs of the same netlist (extracted VDDDA and DAC array) at codes 0, 32 and
+63, at the setting that the coarse rule keeps at each corner in the 2.00 MHz
+range:
 
 .. list-table::
    :header-rows: 1
@@ -608,34 +644,35 @@ coarse rule keeps at each corner in the 2.00 MHz range:
      - Code 63 (%)
    * - tt
      - CB 1
-     - -0.57
-     - -0.15
-     - -0.06
+     - -0.82
+     - -0.40
+     - -0.31
    * - slow
      - CB 0
-     - -0.51
-     - +0.02
-     - +0.07
+     - -0.82
+     - -0.29
+     - -0.23
    * - fast
      - CB 3
-     - -0.44
-     - -0.01
-     - -0.25
+     - -0.63
+     - -0.20
+     - -0.43
 
 The trim bench prints the model's error at its pick in both ranges. In the
-same run it reads +0.30%, +0.08% and +0.01% in the 2.00 MHz range and
-+0.83%, +0.89% and +0.40% in the 1.00 MHz range at tt, slow and fast
+same run it reads +0.51%, +0.35% and +0.19% in the 2.00 MHz range and
++0.84%, +0.90% and +0.40% in the 1.00 MHz range at tt, slow and fast
 (transistors over the model). A comparison at other codes, the outer settings
-and the 1.00 MHz range (`make model-compare CORNER=tt`, outside CI) found the
-model within 0.29% in the 2.00 MHz range and within 1.40% in the 1.00 MHz
-range, where code 0 is the worst point.
+and the 1.00 MHz range (`make model-compare CORNER=tt` on 914fe19, extracted
+VDDDA, outside CI) found the model within 0.54% in the 2.00 MHz range and
+within 1.47% in the 1.00 MHz range, where code 0 is the worst point. On the
+schematic VDDDA the same comparison had given 0.29% and 1.40%.
 
 Phase noise
 -----------
 
 These figures are estimates. ngspice has no periodic noise analysis, so the
 phase-noise bench (benches/phase_noise.sp, `make phase-noise CORNER=...`)
-opens the loop between DDA1's output ap and OTA2's input on the schematic,
+opens the loop between DDA1's output ap and OTA2's input on the transistors,
 holds OTA2's current where the loop gain is exactly 1 at zero phase, and takes
 the noise density Sv at the break from .noise and the phase slope from .ac.
 Leeson's relation then gives L(df) = Sv / A^2 (f0 / (2 Q df))^2 (1 + fc / df),
@@ -653,34 +690,34 @@ and an nfet make noise in .noise (the resistor reads 1.00 of 4kTR).
      - slow
      - fast
    * - Carrier (MHz)
-     - 2.014
-     - 1.716
-     - 2.351
+     - 1.966
+     - 1.678
+     - 2.289
    * - Loaded Q
-     - 0.50
-     - 0.47
-     - 0.56
+     - 0.52
+     - 0.48
+     - 0.57
    * - Noise at the break (nV/rtHz)
-     - 70.0
-     - 67.1
-     - 74.5
+     - 70.5
+     - 67.5
+     - 75.1
    * - Flicker corner (kHz)
-     - 3.5
+     - 3.3
+     - 3.4
      - 3.6
-     - 3.8
    * - L at 10 kHz (dBc/Hz)
-     - -76.6
-     - -77.3
-     - -75.7
+     - -77.1
+     - -77.8
+     - -76.1
    * - L at 100 kHz (dBc/Hz)
-     - -97.8
-     - -98.5
-     - -96.9
+     - -98.2
+     - -98.9
+     - -97.3
 
-At code 32 the estimate is -75.0 dBc/Hz at 10 kHz and -96.7 dBc/Hz at
-100 kHz at tt. The runs were made on 91ebed2, the commit of the CI run, one
-a corner (`signoff sim signoff/siaquad.toml phase_noise --corner NAME`),
-outside CI. The estimate is for the 2.00 MHz range only.
+At code 32 the estimate is -75.6 dBc/Hz at 10 kHz and -97.2 dBc/Hz at
+100 kHz at tt. The runs were made on 914fe19, the commit of the CI run, with
+both VDDDA instances extracted (`signoff sim signoff/siaquad.toml phase_noise
+--corner tt,slow,fast`), outside CI. The estimate is for the 2.00 MHz range only.
 An RC loop of this kind has a loaded Q near 0.5, so a receiver that needs a
 lower phase noise than these figures must clean the reference up after it.
 Including the gain slope in Q would lower every figure by 3 to 4 dB, and the

@@ -1371,3 +1371,488 @@ about 1.5 V and pull 1.1 to 1.3 pC out of z1 through the pairs of DDA1 and
 DDA2. z1 recovers when I_B1 arrives, about 0.9 us after EN (the DAC's output
 reaches 90% at 0.92 to 1.04 us, limited by its bias feed). The dip halves in the
 1.00 MHz range, where z1 carries twice the capacitance.
+
+The drawn VDDDA
+===============
+
+The VDDDA is drawn once by layout/vddda.tcl, and both instances run as Magic's
+extraction of it (capacitance only) in every oscillator bench, in the model's
+block runs and in the VDDDA's own bench. In the entries below "extracted" means
+that netlist and "schematic" means cells/vddda.spice as it stood. The figures
+come from single `signoff sim` runs at one corner on b4517ae or on the tree
+just before it, unless stated. The VDDDA bench (benches/vddda.sp) is DDA2's
+loop alone, opened at WFB, with the currents that VDDDA2 draws in the
+oscillator at tt, code 32, and VO2's pin and wire load.
+
+DDA2's phase margin on the extracted cell
+-----------------------------------------
+
+The first extraction put DDA2's phase margin at 57.6 degrees at fast in the
+VDDDA bench, against 65.3 on the schematic, and at 59.4 degrees in the
+stability bench (worst of codes 0, 32 and 63), against 66.1. DDA1 fell from
+77.5 to 69.4 degrees there. The unity-gain frequency fell as well (76.8 MHz
+against 89.4 in the VDDDA bench), so the second poles had come down. We reran
+the VDDDA bench's deck at fast by hand with parts of the extraction taken out:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist of the VDDDA
+     - Phase margin (deg)
+     - Unity gain (MHz)
+   * - schematic
+     - 65.3
+     - 89.4
+   * - extracted
+     - 57.6
+     - 76.8
+   * - extracted, without the wiring capacitors
+     - 60.6
+     - 87.1
+   * - extracted, without the wiring capacitors and the dummies
+     - 65.3
+     - 89.3
+
+The wiring and the drawn devices take about half each. In the layout every
+finger's source and drain is a strip of its own, so each fold node carries six
+strips in each pair, and Magic books their whole perimeter along the gates
+(247 um on fold_a, where the schematic had 3.5 um). The shorted dummies add
+two more strips to fold_a in each pair. Magic had booked most of fold_a's
+junction on one dummy, so the last row also drops that junction. Added one
+node at a time, 20 fF moved the margin by -1.7 degrees on mirror_ac, -0.9 on
+fold_b, -0.7 on mirror_a, -0.6 on fold_a and +1.0 on mirror_b.
+
+The fix is a 0.2 pF MIM (w=8 l=12.5) from W to VSS in the cell, so the output
+node sets the dominant pole in both instances. The VDDDA bench then reads 73.0,
+77.2 and 67.3 degrees at tt, slow and fast (extracted, unity gain 54.8, 55.9
+and 52.3 MHz). The top level had a 0.2 pF MIM on ap for DDA1's margin, and that
+one is gone, because DDA1 now has the cell's own. With both, the stability
+bench at fast read 81.7, 76.1 and 68.9 degrees for OTA1, DDA1 and DDA2, and
+without the one on ap 81.8, 70.0 and 68.9. Keeping both cost 1.4% of
+frequency at code 32 at tt (2.139 against 2.170 MHz, osc bench), because
+DDA1's lag sits inside the loop.
+
+Dummies and LVS
+---------------
+
+The OTA pair's dummies first had their gates on the pair's well (ota_tail) and
+their outer strips on drain_p. signoff's LVS drops only shorted dummies, so it
+counted a sixth pfet_01v8_lvt. Each dummy's gate now joins its own outer strip,
+so all three terminals sit on the neighbouring drain. Such a dummy carries no
+current and adds only junction capacitance to that drain. The DDA pairs'
+dummies are tied the same way, to fold_a.
+
+Rules met while drawing
+-----------------------
+
+* The OTA pair's well (ota_tail) and DDA pair A's well (tail_a) were 0.71 um
+  apart, against 1.27 um between n-wells on different nets. The DDA column
+  moved 0.57 um to the right.
+* The fold sinks' shared source was 15.2 um from the nearest p-tap, past the
+  latch-up distance of 15 um (LU.2 in Magic's rules). A tap strip now runs
+  beside the sinks down to the ring.
+* The MIM's bottom plate must keep 1.2 um from unrelated metal3 (1.34 um in
+  Magic's rules). A 10 x 10 um plate did not fit between the straps of sink_ref
+  and tail_b, so the plate is 8 x 12.5 um.
+* Every via1 and via2 needs 0.03 um of metal beyond the cut in one direction,
+  so metal2 lines are 0.32 um wide and end 0.2 um beyond their last via.
+
+Tail headroom with the extracted cell
+-------------------------------------
+
+ngspice names the extracted devices X0, X1 and so on, so the osc bench could no
+longer read the vdsat of the VDDDA tails by instance name, and its run failed on
+the missing vectors. The bench now prints each tail's source-drain voltage
+(vsd_*_mv, the least over the settled window) and keeps the headroom of the DAC
+reference pfet, which is still schematic. At tt, code 32 the OTA tails keep
+464 and 495 mV and the DDA tails at least 632 mV (osc bench on b4517ae), and
+the schematic's headroom figures from the run before put their vdsat near
+0.1 V.
+
+OTA2's offset on the drawn cell
+-------------------------------
+
+`make offset` runs benches/offset.sp, the whole oscillator's operating point
+with EN high at code 32, CB 1 and TM low, over signoff's 30 fixed seeds at tt.
+scripts/model_config.tcl writes its configuration under build/ with the same
+cells as signoff/siaquad.toml. The target fails when a sample's operating point
+needed ngspice's transient fallback. The amplitude loop's hold latch has no set
+input at DC, so source stepping stalled on it for one seed and the deck keeps
+gmin stepping; the latch's state moves OTA2's input by less than 0.05 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt (mV)
+     - Schematic VDDDA
+     - Extracted VDDDA
+   * - OTA2's input, mean
+     - -4.70
+     - -4.33
+   * - OTA2's input, sigma
+     - 6.67
+     - 8.81
+   * - OTA2's input, worst sample
+     - -14.57
+     - -20.08
+   * - OTA2's input, abs(mean) + 3 sigma
+     - 24.71
+     - 30.75
+   * - OTA1's balance z1 - x, sigma
+     - 2.02
+     - 1.71
+   * - DDA1's output error, sigma
+     - 6.49
+     - 7.64
+
+The schematic column ran on the tree before the VDDDA's layout key (3f79071
+with the offset deck), the extracted column on b4517ae. A change of netlist
+gives the fixed seeds other draws, and 30 samples pin sigma to about 13%, so
+part of the difference between the columns may be the draws rather than the
+drawing. Both miss the 20 mV at 3 sigma with the mean that the Siaquad
+architecture budgets, and DDA1's own offset is the largest
+part, so offset_budget stays on the pending list. The earlier 30-seed figures
+(sigma 8.0 mV, worst -33.3 mV) came from a run whose deck was not kept in the
+project.
+
+THD under mismatch
+------------------
+
+The 5-seed rows at tt hold on the extracted cell: phase error -0.77 to -0.47
+degrees, THD of Vo1 0.64 to 1.17% and THD of Vo2 1.51 to 3.79% (osc bench at
+tt on b4517ae). THD of Vo2 on sample 2 is within 10% of its 4% limit, and at
+slow the same seeds give 2.31 to 5.06% (outside CI, thd_mismatch_slow on the
+pending list). The worst seeds are the ones with the largest imbalance at
+OTA2's input.
+
+We did not mend this in the cell. The DDA's offset is mostly its pfet mirror
+(w=16 l=0.35, low threshold), and a longer mirror was tried in the VDDDA bench
+on the schematic with the W compensation (30 seeds at tt for the offset, no
+mismatch for the margin at fast):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mirror
+     - DDA offset sigma (mV)
+     - Phase margin at fast (deg)
+   * - w=16 l=0.35 (as drawn)
+     - 6.39
+     - 73.5
+   * - w=24 l=0.6
+     - 4.98
+     - 70.0
+   * - w=32 l=0.7
+     - 4.57
+     - 68.1
+   * - w=16 l=1
+     - 4.31
+     - 66.8
+
+The extraction takes about 6 degrees from these margins, so each option would
+need a larger compensation capacitor, which slows DDA1 and moves the frequency
+again, and none of them brings OTA2's input within 20 mV by itself, because
+OTA1 adds twice its own offset. The lever that the architecture names for the
+budget is a slow loop that nulls OTA2's imbalance through DDA1's output DC (Siaquad
+architecture, section "Offsets and range, after the first transistor
+version"), a change of architecture with its own review.
+
+What moved
+----------
+
+The table sets the last CI run on the schematic VDDDA (91ebed2) against the
+clean-clone CI run of 914fe19, where both VDDDA instances run extracted.
+Between the two, the VDDDA gained its 0.2 pF MIM on W, the 0.2 pF on ap went,
+the bank's coarse units grew from 19.7 to 20 um a side (next entry), so the
+CB 1 to CB 3 rows carry that change as well, and the oscillator runs' step
+bound went from 2 to 4 ns (entry "CI time with the drawn cell"), which moves
+no figure here by more than one in its last digit. Every figure is from
+transistors with the extracted DAC array, and the model's row compares the
+model with them.
+
+.. list-table::
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - Figure
+     - tt, schematic
+     - tt, extracted
+     - slow, schematic
+     - slow, extracted
+     - fast, schematic
+     - fast, extracted
+   * - Frequency at code 0, kept setting (MHz)
+     - 1.738
+     - 1.697
+     - 1.649
+     - 1.614
+     - 1.690
+     - 1.645
+   * - Frequency at code 32, CB 1 (MHz)
+     - 2.216
+     - 2.162
+     - 1.902
+     - 1.860
+     - 2.565
+     - 2.496
+   * - Frequency at code 63, kept setting (MHz)
+     - 2.490
+     - 2.428
+     - 2.427
+     - 2.373
+     - 2.346
+     - 2.283
+   * - Trimmed frequency (MHz)
+     - 2.002
+     - 1.996
+     - 1.996
+     - 2.005
+     - 1.997
+     - 1.997
+   * - Trim, setting and code
+     - CB 1, 15
+     - CB 1, 18
+     - CB 0, 20
+     - CB 0, 24
+     - CB 3, 21
+     - CB 3, 26
+   * - Trimmed frequency, 1.00 MHz range (MHz)
+     - 0.998
+     - 1.000
+     - 0.997
+     - 1.000
+     - 1.003
+     - 0.998
+   * - Trim, 1.00 MHz range
+     - CB 1, 13
+     - CB 1, 15
+     - CB 0, 19
+     - CB 0, 21
+     - CB 3, 18
+     - CB 3, 20
+   * - Phase error after trim (deg)
+     - -0.03
+     - -0.09
+     - -0.08
+     - -0.32
+     - -0.32
+     - -0.42
+   * - Same, 1.00 MHz range (deg)
+     - -0.46
+     - -0.45
+     - -0.45
+     - -0.52
+     - -0.75
+     - -0.73
+   * - THD of VO1 / VO2 after trim (%)
+     - 0.66 / 1.98
+     - 0.78 / 2.09
+     - 0.97 / 2.81
+     - 1.22 / 3.30
+     - 0.49 / 1.84
+     - 0.41 / 1.63
+   * - Same, 1.00 MHz range (%)
+     - 0.58 / 1.91
+     - 0.64 / 1.87
+     - 0.85 / 2.50
+     - 0.95 / 2.67
+     - 0.40 / 1.79
+     - 0.39 / 1.64
+   * - Settling from EN (us)
+     - 6.71
+     - 6.72
+     - 6.19
+     - 6.27
+     - 5.84
+     - 5.84
+   * - Same, 1.00 MHz range (us)
+     - 9.05
+     - 9.02
+     - 9.20
+     - 9.15
+     - 7.56
+     - 7.59
+   * - k = VO1/VO2 after trim
+     - 1.24
+     - 1.27
+     - 1.36
+     - 1.40
+     - 1.21
+     - 1.25
+   * - Ratio of the ranges at the 2.00 MHz trim
+     - 0.5061
+     - 0.5117
+     - 0.5030
+     - 0.5088
+     - 0.5113
+     - 0.5166
+   * - Phase margin of OTA1, worst code (deg)
+     - 83.2
+     - 82.9
+     - 84.3
+     - 84.0
+     - 82.2
+     - 81.8
+   * - Phase margin of DDA1 (deg)
+     - 81.2
+     - 76.2
+     - 84.0
+     - 80.8
+     - 77.5
+     - 70.0
+   * - Phase margin of DDA2 (deg)
+     - 70.4
+     - 74.2
+     - 73.9
+     - 78.0
+     - 66.1
+     - 68.9
+   * - Model against transistors, worst of codes 0, 32, 63 (%)
+     - -0.57
+     - -0.82
+     - -0.51
+     - -0.82
+     - -0.44
+     - -0.63
+   * - Bank span / largest coarse step (%)
+     - 1.364 / 12.31
+     - 1.368 / 12.55
+     - 1.376 / 12.81
+     - 1.378 / 12.78
+     - 1.355 / 12.09
+     - 1.359 / 12.31
+
+The frequency fell by 2.1 to 2.7% at codes 0, 32 and 63. At slow the kept
+setting is CB 0, which switches no unit in, so the 2.1 to 2.2% there is the
+drawn cell alone. The trim picks codes 2 to 5 higher. DDA1 lost 3 to 8
+degrees, because its compensation is now the cell's own MIM on W in place of
+the larger load on ap, and DDA2 gained about 3 to 4. The model's worst error
+moved 0.2 to 0.3 points further below the transistors and stays well inside
+2%. THD of VO2 at slow rose from 2.81 to 3.30% at the trimmed code, which
+moved from 20 to 24, and it stays 17% inside its limit.
+
+Bank span with the drawn cell
+-----------------------------
+
+The first CI run with both instances extracted (08f0524) failed on bank_span,
+1.3484 at fast against at least 1.35, where the schematic had given 1.355.
+The extracted cell adds pin capacitance that does not switch. Magic books
+11.5 fF on VP, 11.6 fF on VN, 27.5 fF on Z, 15.5 fF on DN and 12.9 fF on DP
+of each instance, about 66 fF more on x and 67 fF on z1 (extracted netlist of
+08f0524). The oscillator agreed with the bench: at fast, code 32, CB 0 ran at
+2.7975 MHz and CB 3 at 2.0719 MHz, a span of 1.3502 (osc bench at fast with
+`--at cb=0,3` on the same tree).
+
+The coarse units grew from 19.7 to 20 um a side (0.80 to 0.82 pF) in both
+sets. The bank bench reads a span of 1.359 at fast and a largest step of
+12.78% at slow (CI run of 914fe19), where the schematic had 1.355 and 12.81%.
+With units of C_U and 2 C_U the two rows pull against each other, because the
+load that does not switch stays put while the MIM moves with the corner, so
+neither can have much margin. Units of unequal size, switched as a
+thermometer, would give both rows room, and that change belongs with the
+drawn bank.
+
+Margins on the extracted cell
+-----------------------------
+
+In the CI run of 914fe19 every binding row is at least 10% inside its limit at
+tt, slow and fast, except these:
+
+* bank_span, 1.359 at fast against 1.35 (0.7% inside), and
+  bank_coarse_step_max, 12.78% at slow against 13% (1.7%), for the reason in
+  the entry above.
+* frequency_code63, 2.283 MHz at fast against 2.20 (3.8% inside), and
+  frequency_code0, 1.697 MHz at tt against 1.80 (5.7%). On the schematic they
+  were 6.6% and 3.4% inside. The two rows need f(63)/f(0) of at least 1.22 at
+  the kept setting, the DAC gives 1.39 to 1.47, and the coarse rule leaves the
+  setting's middle up to half a coarse step (5 to 6.4%) from 2.00 MHz. One of
+  the ends therefore lands within a few percent of its limit at some corner.
+  A wider DAC range would raise the step to the neighbouring codes (0.52 to
+  0.75% now, against 1%).
+* thd_vo2_mismatch, 3.78% on sample 2 against 4% (entry "THD under mismatch"
+  above).
+
+DDA2's phase margin at fast, 10.1% inside on the schematic, is now 14.8% inside
+(68.9 degrees).
+
+CI time with the drawn cell
+---------------------------
+
+The first CI run with both instances extracted (08f0524, clean clone, empty
+HOME, 8 cores) took 1922 s against the specification's aim of 30 minutes, and
+the trim took 1241, 1363 and 1448 s at tt, slow and fast against half its
+40-minute time-out. One osc run at tt alone takes 88.4 s on the extracted cell
+against 80.9 s on the schematic, 9% more (`signoff sim ... osc --corner tt`
+with one core, each cell in turn). Both runs take the same 15530 time points,
+every step at the bench's 2 ns, and ngspice's matrix load grows by 14% with
+the devices: 80 in each VDDDA against 52, because the pairs are 28 fingers
+and dummies in place of 4 devices.
+
+Two changes in the benches took the time back and change no figure:
+
+* The trim and the model bench each characterised the same netlist at the
+  same corner, about 430 s of CPU a corner (124 s on 8 cores at tt). The card
+  is now kept in build/cards under a digest of its inputs, and the second
+  bench to ask waits for the first and reads its card. Two benches started
+  together on the same inputs got the same card as a characterisation
+  without the cache.
+* Model runs took a run token and waited behind the transistor runs of other
+  benches, up to 237 s for a run of about one second in the trim at fast.
+  Model runs now take no token.
+
+With the card kept, the CI run of 74c9422 took 1498 s, with the trim at 942,
+1028 and 1283 s, still over half its time-out at fast. The ends bench, with a
+20-minute time-out, took 350 to 701 s, over its half as well. The next run
+(5c99a31, model runs without a token) gave the same figures to the last digit
+and took 1674 s, with the trim at 1338 to 1386 s and ends at up to 692 s. The
+benches' order and the load at the start vary from run to run, and the
+characterisation at the start of each trim waited for run tokens that the
+ends bench's eight parallel runs held.
+
+The lasting fix is in the time step. Every oscillator run held ngspice's step
+at the bound that the deck gives, 2 ns in the 2.00 MHz range (250 points a
+cycle), so the bound alone set a run's time. At 4 ns the osc run at tt takes
+7786 time points and 44 s against 15530 and 76 s (one run alone, extracted
+cell, ngspice's own count). Its figures moved by -0.018% in frequency, -0.02
+mV in amplitude, 0.0001 degrees in phase and 0.002 and 0.005 points of THD.
+The 1.00 MHz range keeps twice the step, now 8 ns. The oscillator runs of the
+osc, trim, ends and model benches use the new bound, and the model runs with
+them, so the model's agreement compares runs at the same step.
+
+On 7545f61 with the new step, the rows of signoff/siaquad.toml took 1173 s in
+the CI run (stopped after that, during the fault runs), and the trim 766 to
+953 s. The ends bench at slow still took 757 s. Its third run waited seven
+minutes for a token: the bench starts its runs one at a time, and each freed
+token went to whichever waiting run looked first, nearly always one of the
+characterisations' forty-odd. Waiting runs now queue for tokens in the order
+they asked.
+
+The CI run of b6c1ba7, with both changes, took 1325 s: the trim 798 to 867 s,
+ends 152 to 568 s and agc 555 to 614 s, each within half its time-out (40, 20
+and 30 minutes). Against the CI run of 74c9422 at 2 ns, every trim kept the
+same setting and code, no frequency moved by more than 0.024%, no THD by more
+than 0.008 points and the model's agreement by at most 0.003 points. The agc
+and idd benches then took the same bound, which moved the agc overshoots by
+up to 0.16 points (4.60 to 4.44% at fast) and the supply current by less than
+0.1 uA.
+
+The CI run of 914fe19 took 1201 s. Its three longest benches were the trim
+(792 to 846 s a corner, against half its time-out at 1200 s), ends (288 to
+508 s, against 600 s) and testmode (418 to 478 s, against 900 s). The agc
+bench took 259 to 275 s.
+
+
+The model's DDA1 lag turned into a lead
+---------------------------------------
+
+The model's card takes DDA1's mirror lag from the ratio of ap's responses to z1
+and to x at 2 MHz in the block run (-Hz/Hx = 2 + j omega tau). On the extracted
+cell the fit reads a negative tau at every corner: -0.60 ns at tt, -0.72 to
+-0.74 ns at slow and -0.45 to -0.48 ns at fast (cards of the CI run of
+08f0524). We did not trace the sign to one node of the extraction. The model
+wrote the lag as tau ddt(V(pair1)) on the pair's own node, so a negative tau
+made a pole in the right half-plane at 210 to 360 MHz, and the first CI run on the
+extracted cell (b4517ae) stopped in the trim bench at fast with "Timestep too
+small" on the model's square-wave source. The model now writes a negative tau
+as a lead on the pair's source, tau ddt of the tanh term, which is the same
+first-order response at 2 MHz (omega tau is 0.006) and has no pole.

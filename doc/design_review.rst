@@ -269,3 +269,85 @@ rest from the reading of the plan.
      - The lock names them (code 32, CB = 1, 2.00 MHz range, and
        model_agreement at the kept setting), and the benches follow it.
      - the lock and the benches' parameters
+
+Drawing the VDDDA
+-----------------
+
+These cases came up while the VDDDA was drawn and its extraction was put into
+every oscillator run. The design notes (section "The drawn VDDDA") hold the runs
+behind them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - On the extracted cell DDA2's phase margin fell to 57.6 degrees at fast
+       in the VDDDA bench and to 59.4 in the stability bench, against 60. The
+       drawn fold and mirror junctions, the dummies and the wiring lowered the
+       second poles.
+     - serious
+     - A 0.2 pF MIM from W to VSS in the cell. The VDDDA bench reads 67.3
+       degrees at fast.
+     - rows output_dda_stability (signoff/vddda.toml) and
+       stability_output_dda
+   * - With the cell's MIM in place, the 0.2 pF that the top level put on ap
+       for DDA1 only slowed DDA1 and cost 1.4% of frequency at code 32.
+     - minor
+     - The MIM on ap is removed. DDA1 keeps 70.0 degrees at fast.
+     - row stability_apf_dda
+   * - The OTA pair's dummies had their gates on the well, so LVS counted
+       them as a sixth pfet.
+     - minor
+     - Each dummy's gate joins its own outer strip, so the dummy is shorted
+       and carries no current.
+     - LVS of signoff/vddda.toml
+   * - Two n-wells on different nets 0.71 um apart, a fold sink 15.2 um from
+       the nearest p-tap, and a MIM plate within 1.34 um of unrelated metal3.
+     - minor
+     - The DDA column moved, a tap strip runs beside the sinks, and the MIM
+       is 8 x 12.5 um between the straps.
+     - DRC of signoff/vddda.toml
+   * - The osc bench read the VDDDA tails' vdsat by instance name, which the
+       extracted netlist does not keep, and its run failed.
+     - minor
+     - The bench prints the tails' source-drain voltage.
+     - osc bench figures vsd_*_mv
+   * - On the extracted cell the model's card fits DDA1's mirror lag as a
+       negative time constant, which the model wrote as a pole in the right
+       half-plane; the model's run in the trim bench at fast stopped on
+       "Timestep too small".
+     - serious
+     - A negative time constant is written as a lead on the pair's source.
+     - rows frequency_trimmed and frequency_trimmed_1m at fast, and
+       model_agreement
+   * - With both instances extracted, bank_span read 1.3484 at fast against
+       1.35. The cell's pins add about 66 fF on x and 67 fF on z1 that does
+       not switch.
+     - serious
+     - The coarse units grew from 19.7 to 20 um a side. The span reads 1.359
+       at fast and the largest step 12.78% at slow.
+     - rows bank_span and bank_coarse_step_max
+   * - The first CI run with both instances extracted took 1922 s, over the
+       aim of 30 minutes, and the trim at fast took 1448 s, over half its
+       time-out. The cell's 80 devices against 52 cost 9% of every
+       oscillator run.
+     - serious
+     - The trim and the model bench share one characterisation per circuit
+       and corner, model runs no longer wait for a run token, and the
+       oscillator runs bound their step at 4 ns in place of 2 ns (8 ns at
+       1.00 MHz), which moves frequency by 0.02%.
+     - CI wall time and each bench's time in the CI run
+   * - Under mismatch THD of Vo2 at tt reaches 3.79% on one of the five
+       seeds, within 10% of its limit, and OTA2's input reads 30.8 mV at 3
+       sigma with the mean over 30 seeds, against 20 mV.
+     - serious (open)
+     - Not mended in the cell: a longer DDA mirror lowers the DDA's offset
+       from 6.4 to 4.3 mV but costs up to 7 degrees of DDA2's margin, and no
+       mirror brings OTA2's input within 20 mV alone. The plan's null loop on
+       DDA1's output DC is a change of architecture.
+     - rows thd_vo2_mismatch; `make offset`; offset_budget and
+       thd_mismatch_slow on the pending list

@@ -36,7 +36,7 @@ trim only holds the frequency.
 ## Results
 
 The figures below come from one clean-clone run of `.ci/run` on commit
-74c9422 with an empty HOME on 8 cores (1498 s). `signoff run
+914fe19 with an empty HOME on 8 cores (1201 s). `signoff run
 signoff/siaquad.toml`, `signoff run signoff/dac_array.toml` and `signoff run
 signoff/vddda.toml` each ended in SIGNOFF PASS. Every oscillator figure comes
 from transistors with both VDDDA instances and the DAC unit array drawn and
@@ -53,33 +53,33 @@ the range rows at the setting that the ends bench kept by the same rule.
 | Kept setting and code |  | CB 1, 18 | CB 0, 24 | CB 3, 26 |
 | Step to the neighbouring codes (%) | at most 1.0 | 0.68 | 0.63 | 0.52 |
 | Quadrature phase error after trim (deg) | -3 to 3 | -0.09 | -0.32 | -0.42 |
-| THD of Vo1 / Vo2 after trim (%) | at most 4 | 0.78 / 2.10 | 1.23 / 3.30 | 0.41 / 1.63 |
-| Start-up / settling from EN (us) | at most 15 | 1.83 / 6.72 | 1.91 / 6.27 | 1.65 / 5.84 |
+| THD of Vo1 / Vo2 after trim (%) | at most 4 | 0.78 / 2.09 | 1.22 / 3.30 | 0.41 / 1.63 |
+| Start-up / settling from EN (us) | at most 15 | 1.84 / 6.72 | 1.91 / 6.27 | 1.65 / 5.84 |
 | Frequency after trim, 1.00 MHz range (MHz) | 0.985 to 1.015 | 1.000 | 1.000 | 0.998 |
 | Kept setting and code, 1.00 MHz range |  | CB 1, 15 | CB 0, 21 | CB 3, 20 |
 | Step to the neighbouring codes, 1.00 MHz range (%) | at most 1.0 | 0.75 | 0.69 | 0.61 |
 | Quadrature phase error, 1.00 MHz range (deg) | -3 to 3 | -0.45 | -0.52 | -0.73 |
-| THD of Vo1 / Vo2, 1.00 MHz range (%) | at most 4 | 0.64 / 1.88 | 0.96 / 2.67 | 0.39 / 1.65 |
+| THD of Vo1 / Vo2, 1.00 MHz range (%) | at most 4 | 0.64 / 1.87 | 0.95 / 2.67 | 0.39 / 1.64 |
 | Start-up / settling, 1.00 MHz range (us) | at most 15 | 2.70 / 9.02 | 2.80 / 9.15 | 2.44 / 7.59 |
-| Smaller amplitude, 1.00 MHz range (mV) | at least 50 | 71.8 | 67.6 | 75.7 |
+| Smaller amplitude, 1.00 MHz range (mV) | at least 50 | 71.8 | 67.5 | 75.7 |
 | Ratio of the ranges at the 2.00 MHz trim (reported) |  | 0.5117 | 0.5088 | 0.5166 |
 | Vo1/Vo2 amplitude ratio after trim (stretch) | 0.9 to 1.1 | 1.27 | 1.40 | 1.25 |
-| Drift from a 27 C trim (%, reported) |  | 0 | 2.72 | -3.86 |
+| Drift from a 27 C trim (%, reported) |  | 0 | 2.72 | -3.85 |
 | Frequency at code 0 / 63, kept setting (MHz) | at most 1.80 / at least 2.20 | 1.697 / 2.428 | 1.614 / 2.373 | 1.645 / 2.283 |
-| Smaller amplitude at codes 0 and 63 (mV) | at least 50 | 68.6 | 64.1 | 72.5 |
-| Frequency at code 32, CB 1, untrimmed (MHz) | reported | 2.162 | 1.860 | 2.497 |
+| Smaller amplitude at codes 0 and 63 (mV) | at least 50 | 68.5 | 64.1 | 72.5 |
+| Frequency at code 32, CB 1, untrimmed (MHz) | reported | 2.162 | 1.860 | 2.496 |
 | Smaller amplitude at code 32, CB 1 (mV) | at least 50 | 69.5 | 65.5 | 73.0 |
 | Model against transistors, worst of codes 0, 32, 63 (%) | -2 to 2 | -0.82 | -0.82 | -0.63 |
 | Quadrature phase error at code 32, CB 1 (deg) | -3 to 3 | -0.48 |  |  |
 | Same, 5 mismatch seeds (deg) | -3 to 3 | -0.77 to -0.47 |  |  |
-| THD of Vo1 / Vo2 at code 32, 5 mismatch seeds (%) | at most 4 | 0.64 to 1.17 / 1.51 to 3.78 |  |  |
+| THD of Vo1 / Vo2 at code 32, 5 mismatch seeds (%) | at most 4 | 0.64 to 1.17 / 1.50 to 3.78 |  |  |
 | Supply current, code 32, CB 1, TM off (uA) | at most 450 | 370.0 |  |  |
 | DAC DNL, 30 mismatch seeds (LSB) | -0.5 to 0.5 | -0.21 to 0.14 |  |  |
 | DAC non-monotonic steps, 30 seeds | 0 | 0 |  |  |
 | Phase margin of OTA1, DDA1, DDA2, worst of codes 0, 32, 63 (deg) | at least 60 | 82.9, 76.2, 74.2 | 84.0, 80.8, 78.0 | 81.8, 70.0, 68.9 |
 | DDA2 alone in its VO2 connection, VDDDA bench (deg) | at least 60 | 73.0 | 77.2 | 67.3 |
-| Envelope overshoot after a 10% reference step, worst code (%) | at most 20 | 0.03 | 0.02 | 4.60 |
-| Same, 1.00 MHz range, code 32 (%) | at most 20 | 0.04 | 0.03 | 5.55 |
+| Envelope overshoot after a 10% reference step, worst code (%) | at most 20 | 0.15 | 0.10 | 4.44 |
+| Same, 1.00 MHz range, code 32 (%) | at most 20 | 0.02 | 0.13 | 5.60 |
 | 16 x FOUT against Vo1 with TM off (%) | -0.25 to 0.25 | -0.006 | -0.005 | -0.007 |
 | Bank span / largest coarse step (%) | at least 1.35 / at most 13 | 1.368 / 12.55 | 1.378 / 12.78 | 1.359 / 12.31 |
 | Bank switch phase, omega R_on C (mrad) | at most 2 | 1.30 | 1.45 | 1.31 |
@@ -99,9 +99,9 @@ specification's ranges with no row missed, and the trim bench ran at the four
 crossings at the ends of the spread and where res and cap are low, with every
 trimmed row met (design notes, section Crossings with the bank). Those runs
 were made on 94560d6, with the schematic VDDDA and units of 19.7 um, and have
-not been repeated on the drawn cell. The phase
-noise is an estimate from .noise on the opened loop and Leeson's relation
-(datasheet, section Phase noise).
+not been repeated on the drawn cell. The phase noise is an estimate from
+.noise on the opened loop and Leeson's relation (datasheet, section Phase
+noise).
 
 The drawn array has zero DRC errors in the KLayout deck and in Magic's full
 rules, and matches its schematic in LVS. It takes 5883 um².
@@ -116,8 +116,7 @@ DRC errors, matches its schematic in LVS, and takes 61.07 x 88.40 um, 5399 um²
 mismatch seeds at tt, OTA2's input imbalance on the drawn cell has a mean of
 -4.3 mV and a sigma of 8.8 mV, 30.8 mV at 3 sigma with the mean, against the
 20 mV budget of the Siaquad architecture (`make offset` on b4517ae, outside
-CI). It is on
-the pending list.
+CI). It is on the pending list.
 
 Six planted faults are caught: the swapped DDA2 inputs by the oscillates_tt
 row, the DAC's MSB steering pair with its gates swapped by the dac_monotonic
