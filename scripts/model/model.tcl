@@ -17,8 +17,9 @@ namespace eval model {
     variable range_frequencies {2.0e6 1.0e6}
     variable windows {{15e-6 18e-6} {30e-6 36e-6}}
     # The oscillator runs' largest time step in each range, 125 points a cycle.
-    # ngspice holds every step at this bound, so it sets a run's time; 2 ns read
-    # the same figures within 0.02% of frequency (design notes, CI time).
+    # ngspice holds every step at this bound, so it sets a run's time. At 2 ns the
+    # figures were the same within 0.024% of frequency (design notes, section "CI
+    # time with the drawn cell").
     variable time_steps {4n 8n}
     # differential amplitudes that the compression is fitted at: OTA1 and DDA1's
     # pairs see x - z1, OTA2 sees x - ap, about twice as much
@@ -900,12 +901,8 @@ proc model::pole {re im} {
     return [list $gain $tau]
 }
 
-# The card of one circuit at one corner, characterised once for all the benches.
-# The trim and the model bench run the same blocks at the same corner, so the first
-# to ask characterises into its own work folder and keeps the card in build/cards
-# under a digest of every input (header, netlist without comments, the top level,
-# the DAC, this file and the supply); the others wait for it. Returns {card folder},
-# folder being where the blocks ran.
+# digest of what a card depends on: header, netlist without comments, the top
+# level, the DAC, this file and the supply
 proc model::card_digest {header netlist vdd} {
     variable root
     set text {}
@@ -924,6 +921,11 @@ proc model::card_digest {header netlist vdd} {
     return [lindex [exec sha256sum << $text] 0]
 }
 
+# The card of one circuit at one corner, characterised once for all the benches.
+# The trim and the model bench run the same blocks at the same corner, so the first
+# to ask characterises into its own work folder and keeps the card in build/cards
+# under its digest, and the others wait for it. Returns {card folder}, folder being
+# where the blocks ran.
 proc model::cached_card {work header netlist vdd} {
     variable root
     set digest [card_digest $header $netlist $vdd]
