@@ -15,6 +15,7 @@ set final_stop 31e-6
 
 if {[catch {
     set channels {}
+    model::reserve 8
     foreach setting {0 1 2 3} {
         foreach code {0 63} {
             dict set channels $setting $code [model::transistor_run [file join $work rule_cb${setting}_code$code] \
@@ -33,6 +34,7 @@ if {[catch {
     puts "kept_setting = $kept"
 
     set channels {}
+    model::reserve 2
     foreach code {0 63} {
         dict set channels $code [model::transistor_run [file join $work kept_code$code] \
             $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $code $final_stop "v(vo1) v(vo2)" 0 $kept 0]

@@ -290,6 +290,16 @@ test slot-queue-order {a live bench that asked first is served first} -body {
     }
 } -result {0 1}
 
+test slot-reserve {places taken ahead are used in order and leave the queue empty} -body {
+    with_slots 2 {
+        model::reserve 2
+        set first [lindex [lsort [glob -tails -directory [file join $model::slots queue] *]] 0]
+        set reserved [file tail [lindex $model::reserved 0]]
+        list [expr {$first eq $reserved}] [file tail [model::take_slot]] [file tail [model::take_slot]] \
+            [glob -nocomplain -directory [file join $model::slots queue] *] $model::reserved
+    }
+} -result {1 0 1 {} {}}
+
 test slot-none {no limit takes no token} -body {
     with_slots 0 {model::take_slot}
 } -result {}

@@ -63,6 +63,8 @@ namespace eval model {
     }
     variable slots [file join $root build slots]
     variable tickets 0
+    # this process's places in the token queue, oldest first
+    variable reserved {}
 }
 
 # netlist text
@@ -216,6 +218,31 @@ proc model::holder {pid} {
     return [regexp {^(ngspice|sh|tclsh.*)$} $name]
 }
 
+# A place at the end of the token queue
+proc model::new_ticket {} {
+    variable slots
+    variable tickets
+    set queue [file join $slots queue]
+    file mkdir $queue
+    set ticket [file join $queue [format %020d-%d-%d [clock microseconds] [pid] [incr tickets]]]
+    close [open $ticket w]
+    return $ticket
+}
+
+# Places in the queue for the next count runs of this bench, taken together. A
+# bench whose runs wait on each other's results (ends, with a 20-minute time-out)
+# queues a whole stage at once rather than one run at a time behind the others.
+proc model::reserve {count} {
+    variable jobs
+    variable reserved
+    if {$jobs == 0} {
+        return
+    }
+    for {set k 0} {$k < $count} {incr k} {
+        lappend reserved [new_ticket]
+    }
+}
+
 # One of the machine's tokens: a file made only if it is not there, holding the pid
 # of the run (this process's own until the run has started). A token whose process
 # has exited is taken back. Returns the token's path, or {} with no limit.
@@ -226,14 +253,16 @@ proc model::holder {pid} {
 proc model::take_slot {} {
     variable jobs
     variable slots
-    variable tickets
+    variable reserved
     if {$jobs == 0} {
         return {}
     }
     set queue [file join $slots queue]
-    file mkdir $queue
-    set ticket [file join $queue [format %020d-%d-%d [clock microseconds] [pid] [incr tickets]]]
-    close [open $ticket w]
+    if {[llength $reserved] > 0} {
+        set reserved [lassign $reserved ticket]
+    } else {
+        set ticket [new_ticket]
+    }
     while 1 {
         set first {}
         foreach name [lsort [glob -nocomplain -tails -directory $queue *]] {
