@@ -1839,7 +1839,18 @@ up to 0.16 points (4.60 to 4.44% at fast) and the supply current by less than
 The CI run of 914fe19 took 1201 s. Its three longest benches were the trim
 (792 to 846 s a corner, against half its time-out at 1200 s), ends (288 to
 508 s, against 600 s) and testmode (418 to 478 s, against 900 s). The agc
-bench took 259 to 275 s.
+bench took 259 to 275 s. The next run (4a6698a, comments only) gave the same
+figures, but ends took 609 s at fast. It had started two minutes after the
+other benches, and each of its ten runs waited 45 to 80 s for a token, because
+it asked for one run at a time and each request went to the back of the queue.
+The ends bench now queues each stage's runs together (eight, then two).
+
+The CI run of d79c45c took 1352 s with every figure the same as on 914fe19.
+Its three longest benches were the trim (1045 to 1079 s a corner, against
+1200 s), testmode (535 to 708 s, against 900 s) and agc (377 to 394 s, against
+900 s), and ends took 159 to 264 s (against 600 s). The trim now has the
+least margin. Its characterisation, which still asks for its block runs one at
+a time, took about twelve of its eighteen minutes.
 
 
 The model's DDA1 lag turned into a lead

@@ -337,7 +337,8 @@ behind them.
        oscillator run.
      - serious
      - The trim and the model bench share one characterisation per circuit
-       and corner, model runs no longer wait for a run token, and the
+       and corner, model runs no longer wait for a run token, run tokens go
+       in the order asked with the ends bench asking a stage at once, and the
        oscillator runs bound their step at 4 ns in place of 2 ns (8 ns at
        1.00 MHz), which moves frequency by 0.02%.
      - CI wall time and each bench's time in the CI run

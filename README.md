@@ -38,7 +38,9 @@ trim only holds the frequency.
 The figures below come from one clean-clone run of `.ci/run` on commit
 914fe19 with an empty HOME on 8 cores (1201 s). `signoff run
 signoff/siaquad.toml`, `signoff run signoff/dac_array.toml` and `signoff run
-signoff/vddda.toml` each ended in SIGNOFF PASS. Every oscillator figure comes
+signoff/vddda.toml` each ended in SIGNOFF PASS. A later run on d79c45c, with
+the ends bench queueing its runs together, gave the same figures in 1352 s.
+Every oscillator figure comes
 from transistors with both VDDDA instances and the DAC unit array drawn and
 extracted with their capacitances. The bias block, the capacitor banks and
 the comparator are transistor subcircuits with estimated wire loads, and the
@@ -161,7 +163,8 @@ The benches that start ngspice themselves (trim, model, ends and the model
 targets below) share one pool of run tokens in build/slots, one a core, so
 that the transistor and block runs of the three corners running side by side
 stay within the machine's memory. The runs take tokens in the order they ask
-for them. Model runs, about a second each, take no token. `MODEL_JOBS=N` sets another count (0 for no limit). The trim and the
+for them, and the ends bench asks for each stage's runs together. Model runs,
+about a second each, take no token. `MODEL_JOBS=N` sets another count (0 for no limit). The trim and the
 model bench characterise the blocks once for each circuit and corner and keep
 the card in build/cards, under a digest of the netlist, the corner's header
 and the characterisation script.
