@@ -555,7 +555,8 @@ DAC linearity and layouts
 
 .. figure:: vddda_layout.png
 
-   The drawn VDDDA, 61.07 x 88.40 um (5399 um²). The OTA
+   The drawn VDDDA, 61.07 x 88.40 um (5399 um², the layout's area in
+   `signoff run signoff/vddda.toml` in the CI run of 914fe19). The OTA
    column is on the left: its tail and bias units at the top, the input pair
    below them and its nfet mirror and cascodes at the bottom. The DDA column
    is on the right: the tail and bias units at the top, the two input pairs
