@@ -79,8 +79,13 @@ them with EN high and waits for the loop to settle (15 us) before it measures.
    * - EN
      - input
      - digital, VDD
-     - enable. Low turns every current off and holds x and VO1 at VSS. The
-       oscillator starts from the rising edge.
+     - enable. Low turns the bias off and holds x and VO1 at VSS. The
+       amplitude loop's error stage still draws a few microamperes, because
+       its input pair's gates float high once the detector's followers lose
+       their tail (2.32 uA at tt, 1.67 uA at slow and 5.26 uA at fast, from
+       an operating point at code 32, CB 1, with the VDDDA and the DAC array
+       extracted, run outside CI on b737f49). The oscillator starts from the
+       rising edge.
    * - TM
      - input
      - digital, VDD
@@ -101,11 +106,14 @@ them with EN high and waits for the loop to settle (15 us) before it measures.
    * - VO1
      - output
      - analog, VDD
-     - in-phase output (z1), centred at VDD/3
+     - in-phase output (z1), centred at VDD/3. Its load is part of C1, so
+       the die is trimmed with the application's load on VO1.
    * - VO2
      - output
      - analog, VDD
-     - quadrature output, leads VO1 by 90 degrees, centred at VDD/3
+     - quadrature output, leads VO1 by 90 degrees, centred at VDD/3. Its
+       load must not exceed 0.2 pF, because a larger load lags VO2 against
+       VO1 and 1 pF fails the phase-error limit (see Operating conditions).
    * - FOUT
      - output
      - digital, VDD
@@ -134,14 +142,27 @@ Operating conditions
      -
      - 10
      -
-   * - Load on VO1 and on VO2 (pF)
+   * - Load on VO1 (pF)
      -
      - 0.2
      -
+   * - Load on VO2 (pF)
+     -
+     - 0.2
+     - 0.2
    * - Load on FOUT (pF)
      -
      - 5
      -
+
+The oscillator figures in this datasheet are measured with 0.2 pF on VO1 and
+on VO2. The load on VO1 adds to C1 and moves the frequency, which the trim
+takes out when the die is trimmed with the application's load in place. VO2 is
+VDDDA2's output, which has no compensation but its own 0.2 pF MIM, so a larger
+load on VO2 lags VO2 against VO1, and 1 pF fails the phase-error limit (-3.65
+degrees at fast, CB 3, code 26, and -3.20 degrees at tt, CB 1, code 18, from
+the osc bench's deck with 1 pF on VO2 and the VDDDA extracted, run outside CI
+on b737f49).
 
 Every figure in this datasheet is taken at one of three corners of process,
 supply and temperature:

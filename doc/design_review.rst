@@ -352,3 +352,21 @@ behind them.
        DDA1's output DC is a change of architecture.
      - rows thd_vo2_mismatch; `make offset`; offset_budget and
        thd_mismatch_slow on the pending list
+
+Pin tables
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - The pin tables said EN low stops every current, though the error
+       stage draws 2.3 to 5.3 uA, and set no maximum on VO2, where 1 pF
+       fails the phase error.
+     - minor
+     - Documents corrected
+     - runs outside CI on b737f49

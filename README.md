@@ -211,10 +211,11 @@ Other targets, each outside CI:
 |---|---|---|
 | VDD, VSS | supply | 1.71 to 1.89 V |
 | IREF | input | 10 uA bench current into the pin |
-| EN | input | oscillator enable. Low turns every current off and holds x and z1 at VSS |
+| EN | input | oscillator enable. Low turns the bias off and holds x and z1 at VSS. A few microamperes still flow in the amplitude loop's error stage (datasheet, section Pins) |
 | TM | input | test mode: comparator and divider on |
 | D[5:0] | input | fine trim code, D5 the MSB; the frequency rises with the code |
 | CB[1:0] | input | coarse trim setting; each step adds capacitance and lowers the frequency by about 11% |
 | RNG | input | range: low 2.00 MHz, high 1.00 MHz |
-| VO1, VO2 | output | quadrature outputs, capacitive load of 0.2 pF each |
+| VO1 | output | in-phase output (z1). Its load is part of C1, so the die is trimmed with the application's load on VO1 |
+| VO2 | output | quadrature output, capacitive load of 0.2 pF at most. A larger load lags VO2 against VO1, and 1 pF fails the phase-error limit (datasheet, section Operating conditions) |
 | FOUT | output | VO1 frequency / 16 in test mode, low otherwise, 5 pF load |
