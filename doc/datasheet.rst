@@ -156,13 +156,11 @@ Operating conditions
      -
 
 The oscillator figures in this datasheet are measured with 0.2 pF on VO1 and
-on VO2. The load on VO1 adds to C1 and moves the frequency, which the trim
-takes out when the die is trimmed with the application's load in place. VO2 is
-VDDDA2's output, which has no compensation but its own 0.2 pF MIM, so a larger
-load on VO2 lags VO2 against VO1, and 1 pF fails the phase-error limit (-3.65
-degrees at fast, CB 3, code 26, and -3.20 degrees at tt, CB 1, code 18, from
-the osc bench's deck with 1 pF on VO2 and the VDDDA extracted, run outside CI
-on b737f49).
+on VO2. VO2 is VDDDA2's output, which has no compensation but its own 0.2 pF
+MIM, so a larger load on VO2 lags VO2 against VO1, and 1 pF fails the
+phase-error limit (-3.65 degrees at fast, CB 3, code 26, and -3.20 degrees at
+tt, CB 1, code 18, from the osc bench's deck with 1 pF on VO2, with the VDDDA
+and the DAC array extracted, run outside CI on b737f49).
 
 Every figure in this datasheet is taken at one of three corners of process,
 supply and temperature:

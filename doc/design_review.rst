@@ -369,4 +369,4 @@ Pin tables
        fails the phase error.
      - minor
      - Documents corrected
-     - runs outside CI on b737f49
+     - extracted runs outside CI on b737f49
